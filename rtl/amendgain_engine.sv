@@ -25,7 +25,7 @@ module amendgain_engine (
     // ------------------------------------------------------------------------
     // Constants
     // ------------------------------------------------------------------------
-    // X and the Horner accumulator are signed with 16 fraction bits. The gain
+    // X is signed with 16 fraction bits, and so are the weights q^i. The gain
     // register holds q with 30 fraction bits so that the finest LMS step of
     // 2^-14 keeps every bit of the pair difference.
 
@@ -33,7 +33,7 @@ module amendgain_engine (
     localparam int XF          = 16;
     localparam int QF          = 30;
     localparam int HOLD_CYCLES = 4096;
-    localparam int CODE_DELAY  = 22;
+    localparam int CODE_DELAY  = 11;
 
     localparam logic [15:0]   Q_RESET   = 16'd34953;   // 16/30
     localparam logic [QF-1:0] Q_ACC_RST = {Q_RESET, {(QF-16){1'b0}}};
@@ -118,7 +118,10 @@ module amendgain_engine (
             end
         end
 
-    assign slow_bias = mode;
+    // In reset the bias follows the pin itself, because the clock may be
+    // held still then and the synchroniser would keep the amplifiers at full
+    // bias until the first cycle after reset.
+    assign slow_bias = started ? mode : slow;
 
     // ------------------------------------------------------------------------
     // Queue and P1 controls
@@ -177,11 +180,19 @@ module amendgain_engine (
         if (!run) decision_odd <= '0;
         else      decision_odd[odd_index] <= comp2;
 
+    // d1 to d7 are copied on the rising edge, which leaves only d9 on a
+    // half-cycle path into the sum.
+    logic [3:0] odd_rise;
+
+    always_ff @(posedge clk or negedge run)
+        if (!run) odd_rise <= '0;
+        else      odd_rise <= decision_odd[3:0];
+
     // ------------------------------------------------------------------------
     // P2 controls and slot tags
     // ------------------------------------------------------------------------
     // A slot's tag is taken at its first rising edge and moves to last_* when
-    // the next slot starts, where the Horner load finds it.
+    // the next slot starts, where the sum of the slot's word finds it.
 
     logic polarity;
     logic tag_cal, tag_valid, tag_plus;
@@ -224,56 +235,77 @@ module amendgain_engine (
     assign g_out    = q_active;
 
     // ------------------------------------------------------------------------
-    // Reconstruction
+    // Weights
     // ------------------------------------------------------------------------
-    // X = d0 + q(d1 + q(d2 + ... + q d9)) by Horner's rule, one step a cycle.
-    // A slot's word is complete every five cycles and takes ten, so two units
-    // take turns. Each keeps the q it was loaded with.
+    // weight[i] holds q^i for i = 2 to 9, and q itself serves as q^1. One
+    // multiplier refreshes them in rising order, one a cycle, so a new q
+    // reaches every weight within 8 cycles. q moves at most once every 60
+    // cycles, so the lag is never seen by a calibration pair.
 
-    logic            load_now, unit_next;
-    logic [1:0]      load_unit;
-    logic [9:0]      word_now;
-    logic [1:0]      done;
-    logic [2*XW-1:0] acc;
-    logic [5:0]      unit_tag;
+    function automatic logic [15:0] scale(input logic [15:0] weight, input logic [15:0] factor);
+        logic [31:0] product;
+        product = weight * factor + 32'd32768;
+        scale   = product[31:16];
+    endfunction
 
-    assign load_now  = (conv_count == 3'd0);
-    assign load_unit = {load_now && unit_next, load_now && !unit_next};
-    assign word_now  = {decision_odd[4], decision_even[4], decision_odd[3], decision_even[3],
-                        decision_odd[2], decision_even[2], decision_odd[1], decision_even[1],
-                        decision_odd[0], last_cal ? last_plus : decision_even[0]};
+    function automatic logic [15:0] reset_weight(input int power);
+        reset_weight = Q_RESET;
+        for (int i = 2; i <= power; i++) reset_weight = scale(reset_weight, Q_RESET);
+    endfunction
 
-    for (genvar u = 0; u < 2; u++) begin : unit
-        amendgain_horner #(.XW(XW), .XF(XF)) horner (
-            .clk,
-            .run,
-            .load    (load_unit[u]),
-            .word    (word_now),
-            .q       (q_active),
-            .tag_in  ({last_cal, last_valid, last_plus}),
-            .x       (acc[u*XW +: XW]),
-            .tag_out (unit_tag[u*3 +: 3]),
-            .done    (done[u])
-        );
-    end
+    logic [15:0] weight [2:9];
+    logic [3:0]  weight_index;
+    logic [15:0] weight_below;
+
+    assign weight_below = (weight_index == 4'd2) ? q_active : weight[weight_index - 4'd1];
 
     always_ff @(posedge clk or negedge run)
-        if (!run)          unit_next <= 1'b0;
-        else if (load_now) unit_next <= !unit_next;
+        if (!run) begin
+            weight_index <= 4'd2;
+            for (int i = 2; i <= 9; i++) weight[i] <= reset_weight(i);
+        end else begin
+            weight[weight_index] <= scale(weight_below, q_active);
+            weight_index         <= (weight_index == 4'd9) ? 4'd2 : weight_index + 4'd1;
+        end
 
     // ------------------------------------------------------------------------
-    // Results
+    // Reconstruction
     // ------------------------------------------------------------------------
-    // A finished sample waits in pending until its output cycle, 22 cycles
-    // after its track phase began. A finished calibration conversion with
-    // d0 = +1 is kept, and the following one with d0 = -1 closes the pair.
+    // X = d0 + d1 q + d2 q^2 + ... + d9 q^9 with every d at +1 or -1, summed
+    // on the rising edge after d9 arrives. d9 is captured on the falling edge
+    // only half a cycle before, so X and its code are formed for both values
+    // of d9 from d0 to d8, and d9 merely picks one of them.
 
-    logic                 result_ready, result_cal, result_valid, result_plus;
-    logic signed [XW-1:0] result_x;
+    localparam logic signed [XW-1:0] ONE = XW'(1) <<< XF;
 
-    assign result_ready = done[0] || done[1];
-    assign result_x     = done[1] ? acc[2*XW-1:XW] : acc[XW-1:0];
-    assign {result_cal, result_valid, result_plus} = done[1] ? unit_tag[5:3] : unit_tag[2:0];
+    logic                 load_now;
+    logic [9:0]           word_now;
+    logic [15:0]          power [1:9];
+    logic signed [XW-1:0] term [0:8];
+    logic signed [XW-1:0] head_x, x_up, x_down, word_x;
+    logic [7:0]           code_up, code_down, word_code;
+
+    assign load_now = (conv_count == 3'd0);
+    assign word_now = {decision_odd[4], decision_even[4], odd_rise[3], decision_even[3],
+                       odd_rise[2], decision_even[2], odd_rise[1], decision_even[1],
+                       odd_rise[0], last_cal ? last_plus : decision_even[0]};
+
+    assign power[1] = q_active;
+    for (genvar i = 2; i <= 9; i++) begin : powers
+        assign power[i] = weight[i];
+    end
+
+    assign term[0] = word_now[0] ? ONE : -ONE;
+    for (genvar i = 1; i <= 8; i++) begin : terms
+        logic signed [XW-1:0] size;
+        assign size    = {{(XW-16){1'b0}}, power[i]};
+        assign term[i] = word_now[i] ? size : -size;
+    end
+
+    assign head_x = term[0] + term[1] + term[2] + term[3] + term[4]
+                  + term[5] + term[6] + term[7] + term[8];
+    assign x_up   = head_x + {{(XW-16){1'b0}}, power[9]};
+    assign x_down = head_x - {{(XW-16){1'b0}}, power[9]};
 
     function automatic logic [7:0] to_code(input logic signed [XW-1:0] x);
         logic signed [XW+8:0] scaled;
@@ -284,9 +316,19 @@ module amendgain_engine (
         else                   to_code = scaled[7:0];
     endfunction
 
-    // LMS on forced pairs. X+ - X- = 2(1 - q g) for a residue gain g, so q
-    // moves up by the difference times 2^-shift. The step is coarse for the
-    // first pairs after reset and shrinks to 2^-14 once 1792 pairs have run.
+    assign code_up   = to_code(x_up);
+    assign code_down = to_code(x_down);
+    assign word_x    = word_now[9] ? x_up : x_down;
+    assign word_code = word_now[9] ? code_up : code_down;
+
+    // ------------------------------------------------------------------------
+    // Calibration
+    // ------------------------------------------------------------------------
+    // A calibration result is registered and updates q one cycle later. One
+    // with d0 = +1 is kept, and the following one with d0 = -1 closes the
+    // pair. X+ - X- = 2(1 - q g) for a residue gain g, so q moves up by the
+    // difference times 2^-shift. The step is coarse for the first pairs after
+    // reset and shrinks to 2^-14 once 1792 pairs have run.
 
     function automatic logic [QF-1:0] lms(input logic [QF-1:0] q, input logic signed [XW:0] diff,
                                           input logic [10:0] count);
@@ -302,124 +344,86 @@ module amendgain_engine (
         else                                            lms = q_sum[QF-1:0];
     endfunction
 
-    logic signed [XW-1:0] x_plus;
+    logic                 cal_ready, cal_valid, cal_plus;
+    logic signed [XW-1:0] cal_x, x_plus;
     logic                 plus_valid;
     logic                 update;
 
-    assign update = result_ready && result_cal && !result_plus && result_valid
-                    && plus_valid && !hold && !load_sync;
-
-    logic [7:0] pending_code;
-    logic       pending_full, pending_valid;
-    logic       output_due;
-
-    assign output_due = (sample_next == 3'(CODE_DELAY % 6));
+    assign update = cal_ready && !cal_plus && cal_valid && plus_valid && !hold && !load_sync;
 
     always_ff @(posedge clk or negedge run)
         if (!run) begin
-            q_acc[0]      <= Q_ACC_RST;
-            q_acc[1]      <= Q_ACC_RST;
-            pairs[0]      <= '0;
-            pairs[1]      <= '0;
-            x_plus        <= '0;
-            plus_valid    <= 1'b0;
-            pending_code  <= 8'd0;
-            pending_full  <= 1'b0;
-            pending_valid <= 1'b0;
-            dout          <= 8'd0;
-            dvalid        <= 1'b0;
+            cal_ready  <= 1'b0;
+            cal_valid  <= 1'b0;
+            cal_plus   <= 1'b0;
+            cal_x      <= '0;
+            x_plus     <= '0;
+            plus_valid <= 1'b0;
+            q_acc[0]   <= Q_ACC_RST;
+            q_acc[1]   <= Q_ACC_RST;
+            pairs[0]   <= '0;
+            pairs[1]   <= '0;
         end else begin
+            cal_ready <= load_now && last_cal;
+            if (load_now && last_cal) begin
+                cal_valid <= last_valid;
+                cal_plus  <= last_plus;
+                cal_x     <= word_x;
+            end
+
+            if (hold) begin
+                plus_valid <= 1'b0;
+            end else if (cal_ready) begin
+                x_plus     <= cal_x;
+                plus_valid <= cal_plus && cal_valid;
+            end
+
             // A preset is taken as converged, so its mode goes straight to the
             // finest step. While G_LOAD stays high, q stays at G_IN.
             if (load_sync) begin
                 q_acc[mode] <= {g_in, {(QF-16){1'b0}}};
                 pairs[mode] <= GEAR_END;
             end else if (update) begin
-                q_acc[mode] <= lms(q_acc[mode], $signed({x_plus[XW-1], x_plus}) - $signed({result_x[XW-1], result_x}),
+                q_acc[mode] <= lms(q_acc[mode], $signed({x_plus[XW-1], x_plus}) - $signed({cal_x[XW-1], cal_x}),
                                    pairs[mode]);
                 if (pairs[mode] != GEAR_END) pairs[mode] <= pairs[mode] + 11'd1;
             end
-
-            if (hold) begin
-                plus_valid <= 1'b0;
-            end else if (result_ready && result_cal) begin
-                x_plus     <= result_x;
-                plus_valid <= result_plus && result_valid;
-            end
-
-            // output, then a new result, so that a result landing on an
-            // output cycle is kept
-            dvalid <= 1'b0;
-            if (output_due && pending_full) begin
-                pending_full <= 1'b0;
-                if (pending_valid && !hold) begin
-                    dout   <= pending_code;
-                    dvalid <= 1'b1;
-                end
-            end
-            if (result_ready && !result_cal) begin
-                pending_code  <= to_code(result_x);
-                pending_full  <= 1'b1;
-                pending_valid <= result_valid;
-            end
         end
 
-endmodule
+    // ------------------------------------------------------------------------
+    // Output
+    // ------------------------------------------------------------------------
+    // A sample's code is due 11 cycles after its track phase began. The
+    // sample that waited longest in the queue is summed on that very edge
+    // and goes straight out, and every other one waits in pending, which is
+    // always empty by the time the next sample is summed.
 
-// ============================================================================
-// Horner unit, one step a cycle
-// ============================================================================
+    logic       sample_ready, output_due, out_valid;
+    logic [7:0] pending_code;
+    logic       pending_valid;
 
-module amendgain_horner #(
-    parameter int XW = 20,
-    parameter int XF = 16
-) (
-    input  logic                 clk,
-    input  logic                 run,
-    input  logic                 load,
-    input  logic [9:0]           word,
-    input  logic [15:0]          q,
-    input  logic [2:0]           tag_in,
-    output logic signed [XW-1:0] x,
-    output logic [2:0]           tag_out,
-    output logic                 done
-);
-
-    localparam logic signed [XW-1:0] PLUS_ONE  =  (XW'(1) <<< XF);
-    localparam logic signed [XW-1:0] MINUS_ONE = -(XW'(1) <<< XF);
-
-    logic [9:0]            bits;
-    logic [15:0]           q_held;
-    logic [3:0]            step;
-    logic signed [XW+16:0] product;
-    logic signed [XW+16:0] rounded;
-    logic signed [XW-1:0]  next_x;
-
-    assign product = x * $signed({1'b0, q_held});
-    assign rounded = (product + (XW+17)'(1 <<< (XF - 1))) >>> XF;
-    assign next_x  = (bits[step - 4'd1] ? PLUS_ONE : MINUS_ONE) + rounded[XW-1:0];
+    assign sample_ready = load_now && !last_cal;
+    assign output_due   = (sample_next == 3'(CODE_DELAY % 6));
+    assign out_valid    = (sample_ready ? last_valid : pending_valid) && !hold;
 
     always_ff @(posedge clk or negedge run)
         if (!run) begin
-            bits    <= '0;
-            q_held  <= '0;
-            step    <= '0;
-            x       <= '0;
-            tag_out <= '0;
-            done    <= 1'b0;
-        end else if (load) begin
-            bits    <= word;
-            q_held  <= q;
-            step    <= 4'd9;
-            x       <= word[9] ? PLUS_ONE : MINUS_ONE;
-            tag_out <= tag_in;
-            done    <= 1'b0;
-        end else if (step != 4'd0) begin
-            x       <= next_x;
-            step    <= step - 4'd1;
-            done    <= (step == 4'd1);
+            pending_code  <= 8'd0;
+            pending_valid <= 1'b0;
+            dout          <= 8'd0;
+            dvalid        <= 1'b0;
         end else begin
-            done    <= 1'b0;
+            dvalid <= 1'b0;
+            if (output_due) begin
+                pending_valid <= 1'b0;
+                if (out_valid) begin
+                    dout   <= sample_ready ? word_code : pending_code;
+                    dvalid <= 1'b1;
+                end
+            end else if (sample_ready) begin
+                pending_code  <= word_code;
+                pending_valid <= last_valid;
+            end
         end
 
 endmodule

@@ -7,6 +7,12 @@ namespace eval measure {
     variable full_scale 0.8
 }
 
+# Tcl reads nan and inf as doubles, and a NaN compares false with anything,
+# so every number read from a simulator passes through this check.
+proc measure::finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
+}
+
 # ----------------------------------------------------------------------------
 # Ideal transfer
 # ----------------------------------------------------------------------------
@@ -41,7 +47,7 @@ proc measure::worst_distance {codes reference} {
     set worst 0
     foreach code $codes expected $reference {
         foreach value [list $code $expected] {
-            if {![string is double -strict $value]} {
+            if {![measure::finite $value]} {
                 error "not a code: '$value'"
             }
         }
@@ -79,17 +85,25 @@ proc measure::figures {text names} {
 # Output bits
 # ----------------------------------------------------------------------------
 # Bit voltages come least significant first. A level between 20% and 80% of
-# the supply is an undecided bit and stops the measurement.
+# the supply is an undecided bit and stops the measurement. A level more than
+# a quarter of the supply outside the rails is taken for a wrong unit or
+# column and stops it too.
 
 proc measure::decode_bits {volts supply} {
+    if {![measure::finite $supply] || $supply <= 0} {
+        error "not a supply voltage: '$supply'"
+    }
     if {[llength $volts] != 8} {
         error "expected 8 bit levels, got [llength $volts]"
     }
     set code 0
     set weight 1
     foreach level $volts {
-        if {![string is double -strict $level]} {
+        if {![measure::finite $level]} {
             error "not a bit level: '$level'"
+        }
+        if {$level < -0.25 * $supply || $level > 1.25 * $supply} {
+            error "bit level $level V is outside the rails of a $supply V supply"
         }
         if {$level > 0.2 * $supply && $level < 0.8 * $supply} {
             error "undecided bit level $level V at a supply of $supply V"
@@ -172,9 +186,10 @@ proc measure::level_at {times levels moment} {
 # Columns written by ngspice's wrdata
 # ----------------------------------------------------------------------------
 # With wr_singlescale and wr_vecnames the first line names the columns and
-# time comes first. Returns a dict of column name to list of values.
+# time comes first. Returns a dict of column name to list of values. Every
+# name in required must be among the columns.
 
-proc measure::read_columns {path} {
+proc measure::read_columns {path {required {}}} {
     if {![file readable $path]} {
         error "no waveform file $path"
     }
@@ -187,7 +202,21 @@ proc measure::read_columns {path} {
     }
     set columns [dict create]
     foreach name $names {
+        if {[string is double -strict $name]} {
+            close $channel
+            error "waveform file $path has numbers where its column names belong"
+        }
+        if {[dict exists $columns $name]} {
+            close $channel
+            error "waveform file $path names column $name twice"
+        }
         dict set columns $name {}
+    }
+    foreach name $required {
+        if {![dict exists $columns $name]} {
+            close $channel
+            error "waveform file $path has no column $name"
+        }
     }
     set count [llength $names]
     while {[gets $channel line] >= 0} {
@@ -200,7 +229,7 @@ proc measure::read_columns {path} {
             error "waveform file $path: a row has [llength $values] values for $count columns"
         }
         foreach name $names value $values {
-            if {![string is double -strict $value]} {
+            if {![measure::finite $value]} {
                 close $channel
                 error "waveform file $path: '$value' is no number"
             }
@@ -237,4 +266,107 @@ proc measure::sampled_peak {times positive negative instants} {
         }
     }
     return [list $peak $where]
+}
+
+# ----------------------------------------------------------------------------
+# DVALID pulses and samples
+# ----------------------------------------------------------------------------
+# starts holds the rising clock edge that begins each sample's track phase.
+# TRACK is a P1 control, so it must rise half a cycle before that edge and
+# fall half a cycle after it. The sample's DVALID pulse must rise exactly
+# latency cycles after the edge and last one cycle. Each edge may miss by a
+# quarter of a cycle. Returns the middle of each sample's DVALID pulse, in
+# the order of starts. A pulse between the first and the last sample that
+# belongs to none of them stops the pairing too, as does any missing pulse.
+
+proc measure::pair_strobes {tracks valids starts period latency} {
+    if {![measure::finite $period] || $period <= 0} {
+        error "not a clock period: '$period'"
+    }
+    if {![string is integer -strict $latency] || $latency < 0} {
+        error "latency must be a whole number of cycles, got '$latency'"
+    }
+    if {![llength $starts]} {
+        error "no samples to pair"
+    }
+    set previous {}
+    foreach start $starts {
+        if {![measure::finite $start]} {
+            error "not a track start: '$start'"
+        }
+        if {$previous ne "" && $start <= $previous} {
+            error "track starts do not rise: $start after $previous"
+        }
+        set previous $start
+    }
+    foreach {name pulses} [list TRACK $tracks DVALID $valids] {
+        foreach pulse $pulses {
+            if {[llength $pulse] != 2 || ![measure::finite [lindex $pulse 0]]
+                    || ![measure::finite [lindex $pulse 1]]
+                    || [lindex $pulse 1] <= [lindex $pulse 0]} {
+                error "not a $name pulse: '$pulse'"
+            }
+        }
+    }
+
+    set tolerance [expr {$period / 4.0}]
+    set strobes {}
+    set used_tracks {}
+    set used_valids {}
+    foreach start $starts {
+        set rise [expr {$start - $period / 2.0}]
+        set index [measure::pulse_at $tracks $rise $tolerance]
+        if {$index < 0} {
+            error "no TRACK pulse rising near [format %.4g $rise] s for the sample tracked at\
+                    [format %.4g $start] s"
+        }
+        set fall [lindex $tracks $index 1]
+        if {abs($fall - ($start + $period / 2.0)) >= $tolerance} {
+            error "the TRACK pulse for the sample tracked at [format %.4g $start] s falls at\
+                    [format %.4g $fall] s, not half a cycle after"
+        }
+        lappend used_tracks $index
+
+        set rise [expr {$start + $latency * $period}]
+        set index [measure::pulse_at $valids $rise $tolerance]
+        if {$index < 0} {
+            error "no DVALID pulse rising $latency cycles after the sample tracked at\
+                    [format %.4g $start] s (near [format %.4g $rise] s)"
+        }
+        lassign [lindex $valids $index] up down
+        if {abs($down - $up - $period) >= $tolerance} {
+            error "the DVALID pulse at [format %.4g $up] s lasts [format %.4g [expr {$down - $up}]] s,\
+                    not one cycle"
+        }
+        lappend used_valids $index
+        lappend strobes [expr {($up + $down) / 2.0}]
+    }
+
+    set first [lindex $starts 0]
+    set last [lindex $starts end]
+    foreach {name pulses used offset} [list TRACK $tracks $used_tracks [expr {-$period / 2.0}] \
+            DVALID $valids $used_valids [expr {$latency * $period}]] {
+        set index 0
+        foreach pulse $pulses {
+            set rise [lindex $pulse 0]
+            if {$index ni $used && $rise > $first + $offset - $tolerance
+                    && $rise < $last + $offset + $tolerance} {
+                error "the $name pulse at [format %.4g $rise] s belongs to no sample"
+            }
+            incr index
+        }
+    }
+    return $strobes
+}
+
+# index of the pulse rising within tolerance of moment, or -1
+proc measure::pulse_at {pulses moment tolerance} {
+    set index 0
+    foreach pulse $pulses {
+        if {abs([lindex $pulse 0] - $moment) < $tolerance} {
+            return $index
+        }
+        incr index
+    }
+    return -1
 }

@@ -6,21 +6,33 @@ namespace eval engine_tests {
     variable root  [file normalize [file join [file dirname [info script]] ../..]]
     variable build build/model/tests
 
-    # name and plusargs of each Icarus run
+    # Name and plusargs of each Icarus run. The split runs put g1 and g2
+    # 0.4% apart, or r1/g1 and r2/g2 0.3% apart, which moves the fixed point
+    # 0.11% and 0.13% away from 1/g1. Swapping the split between the two
+    # amplifiers moves it by 0.17% and 0.26%, against a limit of 0.01%.
     variable runs {
-        converge_182   {+test=converge +g1_fast=1.82 +g2_fast=1.82 +dither_pairs=1}
-        converge_186   {+test=converge +g1_fast=1.86 +g2_fast=1.86 +dither_pairs=1}
-        converge_vos   {+test=converge +dither_pairs=1 +vos1_fast=0.02 +vos2_fast=-0.02
-                        +off1_fast=0.003 +off2_fast=-0.003}
-        settle         {+test=settle}
-        transfer       {+test=transfer}
-        transfer_vos   {+test=transfer +vos1_fast=0.025 +vos2_fast=-0.025}
-        overrange      {+test=overrange}
-        schedule       {+test=schedule}
-        latency        {+test=latency}
-        mode           {+test=mode +g1_slow=1.85 +g2_slow=1.85}
-        preset         {+test=preset}
-        reset          {+test=reset}
+        converge_182     {+test=converge +g1_fast=1.82 +g2_fast=1.82 +dither_pairs=1}
+        converge_186     {+test=converge +g1_fast=1.86 +g2_fast=1.86 +dither_pairs=1}
+        converge_vos     {+test=converge +dither_pairs=1 +vos1_fast=0.02 +vos2_fast=-0.02
+                          +off1_fast=0.003 +off2_fast=-0.003}
+        gain_split_below {+test=converge +target=fixed +dither_pairs=1
+                          +g1_fast=1.84368 +g2_fast=1.83632}
+        gain_split_above {+test=converge +target=fixed +dither_pairs=1 +q_start=0.5543
+                          +g1_fast=1.84368 +g2_fast=1.83632}
+        ref_split_below  {+test=converge +target=fixed +dither_pairs=1
+                          +r1_fast=0.92138 +r2_fast=0.91862}
+        ref_split_above  {+test=converge +target=fixed +dither_pairs=1 +q_start=0.5543
+                          +r1_fast=0.92138 +r2_fast=0.91862}
+        settle           {+test=settle}
+        transfer         {+test=transfer}
+        transfer_vos     {+test=transfer +vos1_fast=0.025 +vos2_fast=-0.025}
+        overrange        {+test=overrange}
+        schedule         {+test=schedule}
+        latency          {+test=latency}
+        mode             {+test=mode +g1_slow=1.85 +g2_slow=1.85}
+        preset           {+test=preset}
+        reset            {+test=reset}
+        reset_bias       {+test=reset_bias}
     }
 }
 
@@ -44,7 +56,7 @@ proc engine_tests::icarus {image name plusargs} {
             puts "$name: $line"
         } elseif {[string match "end of test *" $line]} {
             set finished 1
-        } elseif {[regexp {^g = } $line]} {
+        } elseif {[regexp {^(g|g1|q_start) = } $line]} {
             puts "$name: $line"
         }
     }
@@ -116,7 +128,9 @@ proc engine_tests::model_run_checks {folder} {
 # Co-simulation deck
 # ----------------------------------------------------------------------------
 # The deck ties COMP1 high and COMP2 low with q preset to 35617/65536, which
-# decodes to code 169. It runs with the output delay at 0 and at 1 ns.
+# decodes to code 169. It runs with the output delay at 0 and at 1 ns. Of
+# the 20 samples tracked in its 3 us, the last two are still in flight at the
+# end, 11 cycles of latency being a little under two sample periods.
 
 proc engine_tests::cosim_checks {} {
     variable root
@@ -127,8 +141,8 @@ proc engine_tests::cosim_checks {} {
         puts "cosim: FAIL compile\n$message"
         return {0 1}
     }
-    set expected {pulses_dvalid 16 pulses_track 20 pulses_sel_cal 4 pulses_force 4
-                  dvalid_period_ns 150 latency_cycles 22 code 169}
+    set expected {pulses_dvalid 18 pulses_track 20 pulses_sel_cal 4 pulses_force 4
+                  dvalid_period_ns 150 latency_cycles 11 code 169}
     set passed 0
     set failed 0
     foreach delay {0 1n} {

@@ -5,9 +5,11 @@
 
 module tb_engine;
 
-    localparam real LSB  = 3.125e-3;
-    localparam real FAST = 12.5;
-    localparam real SLOW = 50.0;
+    localparam real LSB     = 3.125e-3;
+    localparam real VREF    = 0.4;
+    localparam real FAST    = 12.5;
+    localparam real SLOW    = 50.0;
+    localparam int  LATENCY = 11;
 
     // ------------------------------------------------------------------------
     // Settings
@@ -18,6 +20,8 @@ module tb_engine;
     int    samples;
     int    dither_seed;
     int    dither_pairs;
+    string target;
+    real   q_start;
 
     initial begin
         test         = "none";
@@ -32,6 +36,10 @@ module tb_engine;
         void'($value$plusargs("samples=%d", samples));
         void'($value$plusargs("dither_seed=%d", dither_seed));
         void'($value$plusargs("dither_pairs=%d", dither_pairs));
+        target  = "gain";
+        q_start = 0.0;
+        void'($value$plusargs("target=%s", target));
+        void'($value$plusargs("q_start=%f", q_start));
     end
 
     // ------------------------------------------------------------------------
@@ -59,11 +67,14 @@ module tb_engine;
         .dout, .dvalid, .g_out
     );
 
+    bit clock_still;
+
     initial begin
         half_period = FAST;
+        clock_still = 0;
         clk = 1'b0;
         #1;
-        forever #(half_period) clk = !clk;
+        forever #(half_period) if (!clock_still) clk = !clk;
     end
 
     // ------------------------------------------------------------------------
@@ -169,18 +180,107 @@ module tb_engine;
     endtask
 
     // ------------------------------------------------------------------------
-    // converge: q against 1/g after calibration
+    // Fixed point of the LMS loop
+    // ------------------------------------------------------------------------
+    // Worked from the residue equation v' = g v - d r Vref + offset, apart
+    // from the model's own code, so that an amplifier or sign swapped in the
+    // model or the engine moves q away from it. RA1 takes the even residues
+    // and RA2 the odd ones. The loop rests where the mean of X+ - X- over the
+    // clipped dither is zero.
+
+    real fixed_g[2], fixed_r[2], fixed_vos[2], fixed_off[2];
+
+    function automatic real plusarg_real(input string name, input real value);
+        real v;
+        if ($value$plusargs({name, "=%f"}, v)) value = v;
+        return value;
+    endfunction
+
+    initial begin
+        fixed_g[0]   = plusarg_real("g1_fast", 1.84);
+        fixed_g[1]   = plusarg_real("g2_fast", 1.84);
+        fixed_r[0]   = plusarg_real("r1_fast", fixed_g[0] / 2.0);
+        fixed_r[1]   = plusarg_real("r2_fast", fixed_g[1] / 2.0);
+        fixed_vos[0] = plusarg_real("vos1_fast", 0.0);
+        fixed_vos[1] = plusarg_real("vos2_fast", 0.0);
+        fixed_off[0] = plusarg_real("off1_fast", 0.0);
+        fixed_off[1] = plusarg_real("off2_fast", 0.0);
+    end
+
+    function automatic real forced_word(input bit plus, input real vcal_in, input real q);
+        real v, x, weight;
+        bit  d;
+        v      = vcal_in;
+        x      = 0.0;
+        weight = 1.0;
+        for (int i = 0; i < 10; i++) begin
+            d      = (i == 0) ? plus : (v > fixed_vos[i % 2]);
+            x      = d ? x + weight : x - weight;
+            v      = fixed_g[i % 2] * v - (d ? fixed_r[i % 2] : -fixed_r[i % 2]) * VREF + fixed_off[i % 2];
+            weight = weight * q;
+        end
+        return x;
+    endfunction
+
+    function automatic real pair_mean(input real q);
+        real v, density, sum, total;
+        sum   = 0.0;
+        total = 0.0;
+        for (int k = 0; k <= 800; k++) begin
+            v       = LSB * (-2.5 + 5.0 * k / 800.0);
+            density = $exp(-0.5 * (v / LSB) * (v / LSB));
+            sum    += density * (forced_word(1'b1, v, q) - forced_word(1'b0, v, q));
+            total  += density;
+        end
+        return sum / total;
+    endfunction
+
+    // bisection, X+ - X- falls as q rises
+    function automatic real fixed_point();
+        real low, high, middle;
+        low  = 0.45;
+        high = 0.62;
+        if (pair_mean(low) <= 0.0 || pair_mean(high) >= 0.0) return -1.0;
+        repeat (40) begin
+            middle = (low + high) / 2.0;
+            if (pair_mean(middle) > 0.0) low = middle;
+            else                         high = middle;
+        end
+        return (low + high) / 2.0;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // converge: q against 1/g or the fixed point after calibration
     // ------------------------------------------------------------------------
     // With +dither_pairs=1 the pair difference carries no dither, so the mean
     // of q over the last quarter shows the loop's own fixed point. With
     // independent dither the same mean still carries about 0.02% rms of
-    // dither noise at 20000 samples.
+    // dither noise at 20000 samples. +target=fixed compares q with the fixed
+    // point above instead of 1/g, and +q_start deposits q after reset with
+    // the gear counter still at zero, so the loop can start above 1/g.
 
     task automatic test_converge(input real limit_pct);
-        real q_true, q_now, q_sum, error_pct, worst;
+        real q_true, q_fixed, q_now, q_sum, error_pct, worst;
         int  count, last_out;
+        string name;
         start(1'b0);
-        q_true   = 1.0 / g_fast;
+        q_fixed = fixed_point();
+        name    = (target == "fixed") ? "fixed point" : "1/g";
+        q_true  = (target == "fixed") ? q_fixed : 1.0 / g_fast;
+        $display("g1 = %.5f g2 = %.5f r1/g1 = %.5f r2/g2 = %.5f q_fixed = %.6f (%.4f%% off 1/g1)",
+                 fixed_g[0], fixed_g[1], fixed_r[0] / fixed_g[0], fixed_r[1] / fixed_g[1],
+                 q_fixed, 100.0 * relative(q_fixed, 1.0 / g_fast));
+        if (target == "fixed")
+            check("fixed_point", q_fixed > 0.0, "bisection brackets the fixed point");
+        if (q_start > 0.0) begin
+            wait (engine.run);
+            @(negedge clk);
+            engine.q_acc[0] = 30'(longint'(q_start * 1073741824.0));
+            check("start_side", (q_start > q_true) == (q_start > 1.0 / g_fast),
+                  $sformatf("q starts at %.6f, on the same side of %s (%.6f) as of 1/g", q_start, name, q_true));
+        end
+        #1;
+        $display("q_start = %.6f", g_out / 65536.0);
         q_sum    = 0.0;
         count    = 0;
         last_out = 0;
@@ -200,9 +300,9 @@ module tb_engine;
         $display("g = %.4f q_true = %.6f q_mean = %.6f error_pct = %.5f worst_pct = %.5f settle_samples = %0d",
                  g_fast, q_true, q_sum / count, error_pct, 100.0 * worst, last_out);
         check("converge_mean", magnitude(error_pct) <= limit_pct,
-              $sformatf("mean q off 1/g by %.5f%% (limit %.3f%%)", error_pct, limit_pct));
+              $sformatf("mean q off %s by %.5f%% (limit %.3f%%)", name, error_pct, limit_pct));
         check("converge_time", last_out <= 10000,
-              $sformatf("q within 0.1%% of 1/g for good after %0d samples (limit 10000)", last_out));
+              $sformatf("q within 0.1%% of %s for good after %0d samples (limit 10000)", name, last_out));
     endtask
 
     // ------------------------------------------------------------------------
@@ -309,7 +409,7 @@ module tb_engine;
     // ------------------------------------------------------------------------
     // Each sample gets its own input, set on the rising edge that starts its
     // track phase, so the code identifies the sample. DVALID must follow the
-    // track phase by exactly 22 master cycles.
+    // track phase by exactly LATENCY master cycles.
 
     int tracked_cycle[$];
     int tracked_code[$];
@@ -346,17 +446,17 @@ module tb_engine;
         while (outputs < 500) begin
             @(posedge clk);
             #2;
-            if (!dvalid || cycle - 22 <= feed_cycle) continue;
+            if (!dvalid || cycle - LATENCY <= feed_cycle) continue;
             outputs++;
             if (last_valid >= 0 && cycle - last_valid != 6) gap_bad++;
             last_valid = cycle;
 
-            while (tracked_cycle.size() > 0 && cycle - tracked_cycle[0] > 22) begin
+            while (tracked_cycle.size() > 0 && cycle - tracked_cycle[0] > LATENCY) begin
                 void'(tracked_cycle.pop_front());
                 void'(tracked_code.pop_front());
             end
             latency = (tracked_cycle.size() > 0) ? cycle - tracked_cycle[0] : -1;
-            if (latency != 22) latency_bad++;
+            if (latency != LATENCY) latency_bad++;
             else begin
                 if (dout != tracked_code[0]) code_bad++;
                 void'(tracked_cycle.pop_front());
@@ -367,7 +467,7 @@ module tb_engine;
         check("dvalid_period", gap_bad == 0,
               $sformatf("%0d DVALID gaps other than 6 cycles in %0d outputs", gap_bad, outputs));
         check("dvalid_latency", latency_bad == 0,
-              $sformatf("%0d outputs not 22 cycles after their track phase", latency_bad));
+              $sformatf("%0d outputs not %0d cycles after their track phase", latency_bad, LATENCY));
         check("dvalid_code", code_bad == 0,
               $sformatf("%0d outputs with another sample's code", code_bad));
     endtask
@@ -434,7 +534,7 @@ module tb_engine;
         drift_slow = 100.0 * relative(q_slow_after, q_slow_before);
         check({name, "_boundary"}, bias_at_boundary,
               "slow_bias changed with the P1 of phase 0");
-        check({name, "_window"}, window_outputs == 0 && first_after > 4096 + 22 - 6,
+        check({name, "_window"}, window_outputs == 0 && first_after > 4096 + LATENCY - 6,
               $sformatf("%0d DVALID in the window, first after %0d cycles", window_outputs, first_after));
         check({name, "_q"}, magnitude(drift_fast) <= 0.05 && magnitude(drift_slow) <= 0.05,
               $sformatf("q moved by %.5f%% (fast) and %.5f%% (slow)", drift_fast, drift_slow));
@@ -549,6 +649,87 @@ module tb_engine;
     endtask
 
     // ------------------------------------------------------------------------
+    // reset_bias: SLOW_BIAS follows SLOW in reset
+    // ------------------------------------------------------------------------
+    // The pin is moved with the clock running and with it held still, as the
+    // benches hold it through the analog start-up. After release the bias
+    // must neither drop nor start a mode-change window.
+
+    task automatic test_reset_bias();
+        int wrong, drops, windows;
+
+        // clock running, SLOW high
+        rst_n       = 1'b0;
+        slow        = 1'b1;
+        g_load      = 1'b0;
+        g_in        = 16'd0;
+        vin         = 0.0;
+        vcal        = 0.0;
+        half_period = SLOW;
+        #3;
+        wrong = (slow_bias !== 1'b1);
+        repeat (10) @(negedge clk) if (slow_bias !== 1'b1) wrong++;
+        check("reset_bias_running", wrong == 0,
+              $sformatf("SLOW_BIAS low on %0d of 11 looks in reset with SLOW high", wrong));
+
+        // clock held still, SLOW toggled
+        wrong = 0;
+        @(negedge clk);
+        clock_still = 1;
+        for (int n = 0; n < 6; n++) begin
+            #200;
+            slow = !slow;
+            #1;
+            if (slow_bias !== slow) wrong++;
+        end
+        check("reset_bias_still", wrong == 0,
+              $sformatf("SLOW_BIAS missed %0d of 6 moves of SLOW with the clock held still", wrong));
+
+        // release in slow mode
+        slow = 1'b1;
+        #200;
+        clock_still = 0;
+        repeat (3) @(negedge clk);
+        drops   = 0;
+        windows = 0;
+        fork
+            begin
+                #(2.0 * half_period + 1.0);
+                rst_n = 1'b1;
+            end
+            repeat (400) begin
+                @(clk);
+                #1;
+                if (slow_bias !== 1'b1) drops++;
+                if (engine.hold)        windows++;
+            end
+        join
+        check("reset_bias_release", drops == 0 && windows == 0,
+              $sformatf("SLOW_BIAS low on %0d of 400 edges after release, hold on %0d", drops, windows));
+        check("reset_bias_mode", engine.mode == 1'b1, "slow mode taken after release");
+
+        // mid-run reset keeps the bias, then SLOW low in reset clears it
+        wrong = 0;
+        #3;
+        rst_n = 1'b0;
+        #1;
+        if (slow_bias !== 1'b1) wrong++;
+        repeat (5) @(negedge clk) if (slow_bias !== 1'b1) wrong++;
+        slow = 1'b0;
+        #1;
+        if (slow_bias !== 1'b0) wrong++;
+        repeat (5) @(negedge clk) if (slow_bias !== 1'b0) wrong++;
+        rst_n = 1'b1;
+        repeat (400) begin
+            @(clk);
+            #1;
+            if (slow_bias !== 1'b0 || engine.hold) wrong++;
+        end
+        check("reset_bias_fast", wrong == 0,
+              $sformatf("SLOW_BIAS or hold wrong on %0d looks around a reset into fast mode", wrong));
+    endtask
+
+    // ------------------------------------------------------------------------
     // Dispatch
     // ------------------------------------------------------------------------
 
@@ -563,6 +744,7 @@ module tb_engine;
         else if (test == "mode")      test_mode();
         else if (test == "preset")    test_preset();
         else if (test == "reset")     test_reset();
+        else if (test == "reset_bias") test_reset_bias();
         else check("dispatch", 1'b0, {"unknown test ", test});
         finish();
     end

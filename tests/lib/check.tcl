@@ -17,3 +17,14 @@ proc fails {name script} {
         puts "FAIL $name: no error"
     }
 }
+
+# The error must be the one meant, not any error on the way
+proc fails_with {name pattern script} {
+    if {![catch {uplevel 1 $script} message]} {
+        puts "FAIL $name: no error"
+    } elseif {[string match -nocase $pattern $message]} {
+        puts "PASS $name"
+    } else {
+        puts "FAIL $name: unexpected error '$message'"
+    }
+}
