@@ -9,7 +9,9 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 CONFIG    := signoff/amendgain_adc.toml
 CORNER    ?= tt_1p20V_27C
 
-.PHONY: all netlists rtl test converter signoff clean
+STUDIES   := bench/studies.toml
+
+.PHONY: all netlists rtl test converter signoff setting-study resamp clean
 
 all: netlists rtl
 
@@ -47,6 +49,18 @@ converter: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Studies outside CI
+# ----------------------------------------------------------------------------
+
+setting-study: all
+	signoff sim $(STUDIES) setting_study --corner tt_1p20V_27C
+	signoff sim $(STUDIES) setting_study --corner ss_1p08V_m40C
+
+resamp: all
+	signoff sim $(STUDIES) resamp_fast --corner $(CORNER)
+	signoff sim $(STUDIES) resamp_slow --corner $(CORNER)
 
 clean:
 	rm -rf build/netlist build/rtl build/signoff build/model

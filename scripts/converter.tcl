@@ -3,17 +3,15 @@
 # ============================================================================
 
 namespace eval converter {
-    variable lead_samples 1
-    variable latency      22
+    variable lead_samples 0
+    variable latency      11
     variable dither_seed  20261220
 
-    # Trapezoidal integration at reltol 3e-3 runs the whole converter about
-    # four times faster than Gear at 1e-4, and moved the first residue by
-    # 0.05 mV against reltol 1e-3 in a 300 ns comparison. The block decks keep
-    # their own Gear setting: under trapezoidal integration the residue
-    # amplifier deck sampled its input 5 % low and stopped at ss and ff with
-    # too small a timestep.
-    variable options ".option method=trap reltol=3e-3"
+    # CLK is held still from the supply ramp until the analog start-up time
+    # has passed, so the op-amps reach their common mode before the first
+    # sample at little cost in time points. RST_N is released after it.
+    variable ramp    10e-9
+    variable startup 0.5e-6
 }
 
 proc converter::period {mode} {
@@ -36,40 +34,111 @@ proc converter::read_file {path} {
 # The residue amplifier, comparator and SHA decks run in parallel at the
 # bench's corner. Their figures become the model's parameters for one mode.
 
-proc converter::block_parameters {root folder header netlist mode} {
-    set decks {resamp strongarm sha}
+proc converter::block_parameters {root folder header netlist mode vdd vddd} {
+    set decks {strongarm sha}
     set runs {}
-    set index [expr {$mode eq "slow" ? 1 : 0}]
     foreach name $decks {
         set body [spice::bench_body [file join $root bench $name.sp]]
-        if {$name eq "resamp"} {
-            append body "\n.param first_mode=$index last_mode=$index"
-        }
         set text [spice::wrap "$name block bench" [list $header $netlist] $body]
         set text [string map [list {$ROOT} $root] $text]
         lappend runs [spice::start $folder block_$name [converter::localised $root $text]]
     }
+    set chain [converter::residue_chain $root $folder $header $netlist $mode $vdd $vddd]
     set logs [dict create]
     foreach run $runs name $decks {
         dict set logs $name [spice::wait $run]
     }
 
-    set resamp [measure::figures [dict get $logs resamp] [list g1_$mode g2_$mode r1_$mode r2_$mode]]
     set comparator [measure::figures [dict get $logs strongarm] {offset_lo_mv}]
     set sha [measure::figures [dict get $logs sha] {gain_error_pct offset_mv}]
-
-    set g1 [dict get $resamp g1_$mode]
-    set g2 [dict get $resamp g2_$mode]
     set vos [expr {[dict get $comparator offset_lo_mv] * 1e-3}]
     return [dict create \
-            g1         $g1 \
-            g2         $g2 \
-            r1         [dict get $resamp r1_$mode] \
-            r2         [dict get $resamp r2_$mode] \
+            g1         [dict get $chain ra1 g] \
+            g2         [dict get $chain ra2 g] \
+            r1         [dict get $chain ra1 r] \
+            r2         [dict get $chain ra2 r] \
+            off1       [dict get $chain ra1 offset] \
+            off2       [dict get $chain ra2 offset] \
             vos1       $vos \
             vos2       $vos \
             sha_gain   [expr {1.0 - [dict get $sha gain_error_pct] / 100.0}] \
             sha_offset [expr {[dict get $sha offset_mv] * 1e-3}]]
+}
+
+# ----------------------------------------------------------------------------
+# Residue chain on transistors
+# ----------------------------------------------------------------------------
+# The analog core converts four inputs across full scale with the engine's
+# own control pattern, so each amplifier is fed from the SHA, the
+# calibration input and the other amplifier, with the history of a real
+# conversion. Every residue that an amplifier holds on its Cs is read, each
+# amplifier's output against its input is fitted with one straight line for
+# each sign of d, and the fit residual covers memory and amplitude alike.
+
+proc converter::residue_chain {root folder header netlist mode vdd vddd} {
+    set period [converter::period $mode]
+    set levels {-0.33 -0.11 0.12 0.35}
+    set calibration [converter::gaussian_dither [llength $levels] $converter::dither_seed]
+    set q_code [expr {int(round(16.0 / 30.0 * 65536))}]
+    set stop [expr {[converter::track_start $mode [expr {[llength $levels] - 1}]] + 11 * $period}]
+    set probes [list xdut.xcore.p1e xdut.xcore.p2e xdut.xcore.ra1_sel_loop]
+    foreach amplifier {xra1 xra2} {
+        foreach node {bsp bsn xp xn} {
+            lappend probes xdut.xcore.$amplifier.$node
+        }
+    }
+    set place [file join $folder chain]
+    file mkdir $place
+    set deck [converter::deck $root $place $header $netlist $mode $vdd $vddd $q_code \
+            $levels $calibration $stop $probes "" 0]
+    set log [spice::run $place chain $deck]
+    set columns [measure::read_columns [file join $place waves.txt]]
+
+    # RA1 holds at the fall of P1E, RA2 at the fall of P2E
+    set times [dict get $columns time]
+    set half [expr {$vddd / 2}]
+    set from [expr {[converter::track_start $mode 0] + $period}]
+    set events {}
+    foreach {amplifier phase} {1 p1e 2 p2e} {
+        set instants {}
+        foreach pulse [measure::pulses $times [dict get $columns v(xdut.xcore.$phase)] $half] {
+            if {[lindex $pulse 1] > $from} {
+                lappend instants [lindex $pulse 1]
+            }
+        }
+        set values [chain::held $columns xdut.xcore.xra$amplifier $instants]
+        foreach moment $instants value $values {
+            set continues 1
+            if {$amplifier == 1} {
+                set select [measure::level_at $times [dict get $columns v(xdut.xcore.ra1_sel_loop)] $moment]
+                set continues [expr {$select > $half}]
+            }
+            lappend events [list $moment $amplifier $value $continues]
+        }
+    }
+    lassign [chain::pairs $events] pairs1 pairs2
+    set result [dict create ra1 [chain::fit $pairs1] ra2 [chain::fit $pairs2]]
+
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
+        error "no analysis time in the residue chain log"
+    }
+    dict set result cpu_s $cpu
+    foreach amplifier {1 2} {
+        set fit [dict get $result ra$amplifier]
+        puts [format "chain_g%d         = %.6f" $amplifier [dict get $fit g]]
+        puts [format "chain_r%d_per_g%d  = %.6f" $amplifier $amplifier [expr {[dict get $fit r] / [dict get $fit g]}]]
+        puts [format "chain_offset%d_mv = %.4f" $amplifier [expr {[dict get $fit offset] * 1e3}]]
+        puts [format "chain_fit%d_pct   = %.4f" $amplifier [expr {100.0 * [dict get $fit worst] / 0.4}]]
+        puts [format "chain_pairs%d     = %d" $amplifier [dict get $fit count]]
+    }
+    set g1 [dict get $result ra1 g]
+    set g2 [dict get $result ra2 g]
+    set k1 [expr {[dict get $result ra1 r] / $g1}]
+    set k2 [expr {[dict get $result ra2 r] / $g2}]
+    puts [format "chain_g_split_pct = %.4f" [expr {200.0 * ($g1 - $g2) / ($g1 + $g2)}]]
+    puts [format "chain_r_split_pct = %.4f" [expr {200.0 * ($k1 - $k2) / ($k1 + $k2)}]]
+    puts [format "chain_cpu_s       = %.1f" $cpu]
+    return $result
 }
 
 # Decks that include project files by relative path run from the bench's own
@@ -114,13 +183,20 @@ proc converter::model_codes {root folder mode parameters inputs} {
 # Whole-converter deck
 # ----------------------------------------------------------------------------
 # The clock source drives a kit inverter through 50 ohm, so the source is the
-# inverse of CLK. CLK rises first at half a period, RST_N is released at 2.4
-# periods, and the first track phase starts on the rising edge at 4.5
-# periods; a sample period is 6 master cycles.
+# inverse of CLK. Times count from the clock's start, after the supply ramp
+# and the analog start-up. CLK rises first half a period later, RST_N is
+# released at 2.4 periods, and the first track phase starts on the rising
+# edge at 4.5 periods; a sample period is 6 master cycles.
+
+proc converter::clock_start {} {
+    variable ramp
+    variable startup
+    return [expr {$ramp + $startup}]
+}
 
 proc converter::track_start {mode sample} {
     set period [converter::period $mode]
-    return [expr {(4.5 + 6 * $sample) * $period}]
+    return [expr {[converter::clock_start] + (4.5 + 6 * $sample) * $period}]
 }
 
 proc converter::gaussian_dither {count seed} {
@@ -150,7 +226,8 @@ proc converter::sample_pwl {mode levels sign} {
     return "pwl([join $points " "])"
 }
 
-proc converter::deck {root folder header netlist mode vdd vddd q_code levels calibration stop probes} {
+proc converter::deck {root folder header netlist mode vdd vddd q_code levels calibration stop probes
+        {options ""} {linearize 1}} {
     set period [converter::period $mode]
     set high [expr {$period / 2 - 100e-12}]
     set slow [expr {$mode eq "slow" ? $vddd : 0}]
@@ -165,7 +242,11 @@ proc converter::deck {root folder header netlist mode vdd vddd q_code levels cal
     foreach file [list $header $netlist] {
         lappend lines ".include \"$file\""
     }
-    lappend lines $converter::options
+    # The simulator setting is the configuration's, from the kit header. A
+    # study of settings gives its own .option line here.
+    if {$options ne ""} {
+        lappend lines $options
+    }
     foreach level {sha resamp core amendgain_adc} {
         lappend lines ".include \"[file join $root spice $level.spice]\""
     }
@@ -173,23 +254,25 @@ proc converter::deck {root folder header netlist mode vdd vddd q_code levels cal
 
     # The operating point of the whole converter does not converge, so the
     # run starts from zero with the supplies ramping over 10 ns (uic).
+    set start [converter::clock_start]
+    set ramp [format %.4g $converter::ramp]
     lappend lines "" "* supplies, references and bias" \
-        "vdda    vdda  0 pwl(0 0 10n $vdd)" \
-        "vddd    vddd  0 pwl(0 0 10n $vddd)" \
+        "vdda    vdda  0 pwl(0 0 $ramp $vdd)" \
+        "vddd    vddd  0 pwl(0 0 $ramp $vddd)" \
         "vrefp   refp_source 0 0.8" "rrefp   refp_source refp 100" \
         "vrefn   refn_source 0 0.4" "rrefn   refn_source refn 100" \
         "vvcm    vcm_source  0 0.6" "rvcm    vcm_source  vcm  100" \
         "ibias   ibias 0 10u" "rbias   ibias 0 1meg" "cbias   ibias 0 0.5p"
 
     lappend lines "" "* clock through a kit inverter, 50 ohm source" \
-        "vclk    clk_source 0 pulse($vddd 0 [expr {$period / 2 - 50e-12}] 50p 50p $high $period)" \
+        "vclk    clk_source 0 pulse($vddd 0 [expr {$start + $period / 2 - 50e-12}] 50p 50p $high $period)" \
         "rclk    clk_source clk_drive 50" \
         "xclk    clk clk_drive vddd 0 sg13g2_inv_4"
 
     lappend lines "" "* control pins" \
-        "vrst    rst_n 0 pwl(0 0 [expr {2.4 * $period}] 0 [expr {2.4 * $period + 100e-12}] $vddd)" \
+        "vrst    rst_n 0 pwl(0 0 [expr {$start + 2.4 * $period}] 0 [expr {$start + 2.4 * $period + 100e-12}] $vddd)" \
         "vslow   slow  0 $slow" \
-        "vload   g_load 0 pwl(0 $vddd [expr {12 * $period}] $vddd [expr {12 * $period + 100e-12}] 0)"
+        "vload   g_load 0 pwl(0 $vddd [expr {$start + 12 * $period}] $vddd [expr {$start + 12 * $period + 100e-12}] 0)"
     for {set bit 0} {$bit < 16} {incr bit} {
         lappend lines "vg$bit g_in$bit 0 [expr {($q_code >> $bit) & 1 ? $vddd : 0}]"
     }
@@ -223,10 +306,12 @@ proc converter::deck {root folder header netlist mode vdd vddd q_code levels cal
         "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
         "save $vectors i(vdda)" \
         "tran [expr {$period / 50}] $stop uic" \
-        "rusage totaltime" \
-        "meas tran idda avg i(vdda) from=$from to=$to" \
-        "linearize $vectors" \
-        "wrdata [file join $folder waves.txt] $vectors" \
+        "rusage all" \
+        "meas tran idda avg i(vdda) from=$from to=$to"
+    if {$linearize} {
+        lappend lines "linearize $vectors"
+    }
+    lappend lines "wrdata [file join $folder waves.txt] $vectors" \
         ".endc" ".end"
     return [join $lines \n]
 }
@@ -252,12 +337,11 @@ proc converter::transistor_codes {root folder header netlist mode vdd vddd q inp
 
     set probes [list dvalid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 xdut.track]
     set deck [converter::deck $root $folder $header $netlist $mode $vdd $vddd $q_code $levels $calibration $stop $probes]
-    set started [clock milliseconds]
     set log [spice::run $folder converter $deck]
-    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
 
-    set cpu $wall
-    regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
+        error "no analysis time in the converter log"
+    }
     set current [dict get [measure::figures $log {idda}] idda]
 
     set columns [measure::read_columns [file join $folder waves.txt]]
@@ -265,18 +349,11 @@ proc converter::transistor_codes {root folder header netlist mode vdd vddd q inp
     set valid [measure::pulses $times [dict get $columns v(dvalid)] [expr {$vddd / 2}]]
     set tracks [measure::pulses $times [dict get $columns v(xdut.track)] [expr {$vddd / 2}]]
 
+    set indices [converter::indices $lead_samples [llength $inputs]]
+    set starts [lmap index $indices {converter::track_start $mode $index}]
+    set strobes [measure::pair_strobes $tracks $valid $starts $period $converter::latency]
     set codes {}
-    foreach input $inputs index [converter::indices $lead_samples [llength $inputs]] {
-        set start [converter::track_start $mode $index]
-        set pulse [converter::pulse_near $tracks [expr {$start - $period / 2}] [expr {$period / 4}]]
-        if {$pulse eq ""} {
-            error "no TRACK pulse for sample $index near [format %.3g $start] s"
-        }
-        set strobe [converter::pulse_near $valid [expr {$start + $converter::latency * $period}] [expr {$period / 4}]]
-        if {$strobe eq ""} {
-            error "no DVALID pulse for sample $index"
-        }
-        set middle [expr {([lindex $strobe 0] + [lindex $strobe 1]) / 2}]
+    foreach middle $strobes {
         set bits {}
         for {set bit 0} {$bit < 8} {incr bit} {
             lappend bits [measure::level_at $times [dict get $columns v(dout$bit)] $middle]
@@ -292,13 +369,4 @@ proc converter::indices {first count} {
         lappend found $index
     }
     return $found
-}
-
-proc converter::pulse_near {pulses moment tolerance} {
-    foreach pulse $pulses {
-        if {abs([lindex $pulse 0] - $moment) < $tolerance} {
-            return $pulse
-        }
-    }
-    return {}
 }

@@ -7,6 +7,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
+source [file join $root scripts chain.tcl]
 source [file join $root scripts spice.tcl]
 source [file join $root scripts converter.tcl]
 
@@ -35,7 +36,7 @@ set started [clock milliseconds]
 # Block benches for the model's parameters
 # ----------------------------------------------------------------------------
 
-if {[catch {converter::block_parameters $root $folder $header $netlist $mode} parameters]} {
+if {[catch {converter::block_parameters $root $folder $header $netlist $mode $vdd $vddd} parameters]} {
     fail $parameters
 }
 dict for {name value} $parameters {

@@ -27,16 +27,18 @@ if {[catch {
 # ----------------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------------
-# Near full scale, and near the thresholds that leave the largest residue in
-# the next stage. The first slot after reset is a calibration slot with d0
-# forced to +1, so the calibration input sits at the largest negative
-# clipped dither to force d0 against its sign.
+# The first slot after reset is a calibration slot with d0 forced to +1, so
+# the calibration input sits at the largest negative clipped dither to force
+# d0 against its sign. Two samples follow: one at COMP1's threshold in the
+# first decision, and one near half of full scale whose first
+# residue lands at COMP2's threshold in the second. The run ends with the
+# second sample's conversion, 15 master cycles after the first track phase,
+# which keeps it short enough to run 30 times.
 
 set mode   fast
 set period [converter::period $mode]
 set dither [expr {2.5 * 3.125e-3}]
-set inputs {0.398 -0.398 0.0005 -0.2003 -0.0005}
-set levels [list {*}$inputs 0.0]
+set levels {0.0005 -0.2003 0.0}
 set calibration [lrepeat [llength $levels] [expr {-$dither}]]
 
 # ----------------------------------------------------------------------------
@@ -46,17 +48,20 @@ set calibration [lrepeat [llength $levels] [expr {-$dither}]]
 # decisions, and the engine only reconstructs with q.
 
 set q_code [expr {int(round(16.0 / 30.0 * 65536))}]
-set last [expr {[llength $levels] - 1}]
-set stop [expr {[converter::track_start $mode $last] + 0.5 * $period}]
+set stop [expr {[converter::track_start $mode 0] + 15.2 * $period}]
 set probes [list xdut.xcore.ra1p xdut.xcore.ra1n xdut.xcore.ra2p xdut.xcore.ra2n \
         xdut.xcore.p1e xdut.xcore.p2e]
 if {[catch {
     set deck [converter::deck $root $folder $header $netlist $mode $vdd $vddd $q_code \
             $levels $calibration $stop $probes]
-    spice::run $folder residue $deck
+    set log [spice::run $folder residue $deck]
     set columns [measure::read_columns [file join $folder waves.txt]]
 } message]} {
     fail $message
+}
+set cpu {}
+if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
+    fail "no analysis time in the ngspice log"
 }
 
 # ----------------------------------------------------------------------------
@@ -83,3 +88,4 @@ foreach {name phase} {ra1 p2e ra2 p1e} {
     puts [format "%s_peak_at_ns = %.2f" $name [expr {$when($name) * 1e9}]]
 }
 puts [format "peak_pct = %.2f" [expr {100.0 * max($peak(ra1), $peak(ra2)) / 0.4}]]
+puts [format "cpu_s = %.1f" $cpu]
