@@ -3,8 +3,6 @@
 * ota_dc.sp   open-loop op-amp figures at full and quarter bias
 *-----------------------------------------------------------------------------
 
-.option method=gear reltol=1e-4
-
 *---- supplies and master current
 vdda  vdda  0 {vdd}
 vddd  vddd  0 {vddd}

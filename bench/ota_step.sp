@@ -7,8 +7,6 @@
 * output step (d Vr Cr/Cf = 0.375 V differential). The final value is read
 * 400 ns later, so the error includes the gain-boost doublet.
 
-.option method=gear reltol=1e-4
-
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vvcm vcm  0 0.6

@@ -3,8 +3,6 @@ phasegen non-overlap and early fall
 * phasegen.sp -- phase generator edge timing
 * ============================================================================
 
-.option method=gear reltol=1e-4
-
 * The operating point at ss and -40 C needs a hint for the non-overlap loop.
 .nodeset v(p2)={vddd} v(p1)=0
 

@@ -7,8 +7,6 @@
 * once per injection (dmv, dmi, cmv, cmi) and one AC analysis serves all.
 * T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -vA/vB, Ti = iA/iB, A = op-amp side.
 
-.option method=gear reltol=1e-4
-
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vrp  refp 0 0.8

@@ -3,8 +3,6 @@ resamp effective gain of RA1 and RA2
 * resamp.sp -- effective gain and sampled-charge error of both amplifiers
 * ============================================================================
 
-.option method=gear reltol=1e-4
-
 * 1 Tohm from every node keeps the floating bootstrap wells and capacitor
 * nodes defined at the operating point, which fails to converge without it.
 .option rshunt=1e12

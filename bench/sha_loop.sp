@@ -5,8 +5,6 @@
 * Same double injection as ra_loop. Hold is flip-around with CMREF on VCM,
 * track is unity gain with CMREF on VCMI.
 
-.option method=gear reltol=1e-4
-
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vvcm vcms 0 0.6

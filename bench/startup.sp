@@ -1,12 +1,13 @@
 * startup: op-amp common mode after a supply ramp, outputs from either rail
 *-----------------------------------------------------------------------------
-* startup.sp   output common mode 2 us after a 1 us supply ramp
+* startup.sp   output common mode after a 1 us supply ramp
 *-----------------------------------------------------------------------------
 * The op-amp runs open loop with its inputs on VCMI, so only its CMFB sets
 * the output common mode. Bench switches hold the outputs at VSS (l) or at
-* the ramping VDDA (h) until the ramp ends, then let go.
+* the ramping VDDA (h) until the ramp ends, then let go. Start-up time runs
+* from VDDA at 90% (0.9 us) to the last time the common mode is 10 mV or
+* more from VCMI.
 
-.option method=gear reltol=1e-4
 
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
@@ -41,6 +42,7 @@ sqnh onqh vdda hold 0 hold_switch
 
 .control
 set noaskquit
+save v(opfl) v(onfl) v(vcmifl) v(opfh) v(onfh) v(vcmifh) v(opql) v(onql) v(vcmiql) v(opqh) v(onqh) v(vcmiqh)
 run
 let efl = (v(opfl)+v(onfl))/2 - v(vcmifl)
 let efh = (v(opfh)+v(onfh))/2 - v(vcmifh)
@@ -54,5 +56,32 @@ let cm_error_full_mv    = 1000*max(abs(e_fl), abs(e_fh))
 let cm_error_quarter_mv = 1000*max(abs(e_ql), abs(e_qh))
 echo "cm_error_full_mv = $&cm_error_full_mv"
 echo "cm_error_quarter_mv = $&cm_error_quarter_mv"
+
+*---- start-up time, worst of the two starting rails
+let afl = abs(efl)
+let afh = abs(efh)
+let aql = abs(eql)
+let aqh = abs(eqh)
+meas tran t_fl when afl=10m cross=last
+meas tran t_fh when afh=10m cross=last
+meas tran t_ql when aql=10m cross=last
+meas tran t_qh when aqh=10m cross=last
+* A common mode still out of the window at the end counts as the whole run.
+if abs(e_fl) >= 10m
+  let t_fl = 3u
+end
+if abs(e_fh) >= 10m
+  let t_fh = 3u
+end
+if abs(e_ql) >= 10m
+  let t_ql = 3u
+end
+if abs(e_qh) >= 10m
+  let t_qh = 3u
+end
+let startup_full_ns    = 1e9*(max(t_fl, t_fh) - 0.9u)
+let startup_quarter_ns = 1e9*(max(t_ql, t_qh) - 0.9u)
+echo "startup_full_ns = $&startup_full_ns"
+echo "startup_quarter_ns = $&startup_quarter_ns"
 .endc
 .end

@@ -3,8 +3,6 @@ switches on-resistance over the node range
 * switches.sp -- on-resistance of every switch over its node range
 * ============================================================================
 
-.option method=gear reltol=1e-4
-
 * ----------------------------------------------------------------------------
 * Supplies and levels
 * ----------------------------------------------------------------------------

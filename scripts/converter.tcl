@@ -68,7 +68,7 @@ proc converter::block_parameters {root folder header netlist mode vdd vddd} {
 # ----------------------------------------------------------------------------
 # Residue chain on transistors
 # ----------------------------------------------------------------------------
-# The analog core converts four inputs across full scale with the engine's
+# The analog core converts three inputs across full scale with the engine's
 # own control pattern, so each amplifier is fed from the SHA, the
 # calibration input and the other amplifier, with the history of a real
 # conversion. Every residue that an amplifier holds on its Cs is read, each
@@ -77,7 +77,7 @@ proc converter::block_parameters {root folder header netlist mode vdd vddd} {
 
 proc converter::residue_chain {root folder header netlist mode vdd vddd} {
     set period [converter::period $mode]
-    set levels {-0.33 -0.11 0.12 0.35}
+    set levels {-0.31 0.04 0.34}
     set calibration [converter::gaussian_dither [llength $levels] $converter::dither_seed]
     set q_code [expr {int(round(16.0 / 30.0 * 65536))}]
     set stop [expr {[converter::track_start $mode [expr {[llength $levels] - 1}]] + 11 * $period}]

@@ -79,10 +79,10 @@ C {sg13g2_pr/rhigh.sym} 1280 300 0 0 {name=R1P w=0.5u l=900u model=rhigh body=VS
 C {lab_pin.sym} 1280 270 0 1 {name=l41 lab=OUTP}
 C {lab_pin.sym} 1280 330 0 1 {name=l42 lab=MSP}
 T {sense, full-bias part} 1320 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1600 300 0 0 {name=R2P w=0.5u l=1100u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1600 300 0 0 {name=R2P w=0.5u l=500u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 270 0 1 {name=l43 lab=MSP}
 C {lab_pin.sym} 1600 330 0 1 {name=l44 lab=SENSE}
-T {added at quarter bias, where the cascodes leave the load to the sense} 1640 340 0 0 0.2 0.2 {}
+T {added at quarter bias, short so that the sense settles within the start-up time} 1640 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M17P l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l45 lab=MSP}
 C {lab_pin.sym} -20 600 0 0 {name=l46 lab=FULL}
@@ -250,10 +250,10 @@ C {sg13g2_pr/rhigh.sym} 0 2100 0 0 {name=R1N w=0.5u l=900u model=rhigh body=VSS 
 C {lab_pin.sym} 0 2070 0 1 {name=l163 lab=OUTN}
 C {lab_pin.sym} 0 2130 0 1 {name=l164 lab=MSN}
 T {sense, full-bias part} 40 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 320 2100 0 0 {name=R2N w=0.5u l=1100u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 320 2100 0 0 {name=R2N w=0.5u l=500u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 2070 0 1 {name=l165 lab=MSN}
 C {lab_pin.sym} 320 2130 0 1 {name=l166 lab=SENSE}
-T {added at quarter bias, where the cascodes leave the load to the sense} 360 2140 0 0 0.2 0.2 {}
+T {added at quarter bias, short so that the sense settles within the start-up time} 360 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 2100 0 0 {name=M17N l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 2070 0 1 {name=l167 lab=MSN}
 C {lab_pin.sym} 620 2100 0 0 {name=l168 lab=FULL}
