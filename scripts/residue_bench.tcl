@@ -29,16 +29,16 @@ if {[catch {
 # ----------------------------------------------------------------------------
 # The first slot after reset is a calibration slot with d0 forced to +1, so
 # the calibration input sits at the largest negative clipped dither to force
-# d0 against its sign. Two samples follow: one at COMP1's threshold in the
-# first decision, and one near half of full scale whose first
-# residue lands at COMP2's threshold in the second. The run ends with the
-# second sample's conversion, 15 master cycles after the first track phase,
-# which keeps it short enough to run 30 times.
+# d0 against its sign. Two samples follow: one near half of full scale
+# whose first residue lands at COMP2's threshold in the second decision, and
+# one at COMP1's threshold in the first decision. The run ends after the
+# second sample's first two residues, 11.6 master cycles after the first
+# track phase, which keeps it short enough to run 30 times.
 
 set mode   fast
 set period [converter::period $mode]
 set dither [expr {2.5 * 3.125e-3}]
-set levels {0.0005 -0.2003 0.0}
+set levels {-0.2003 0.0005 0.0}
 set calibration [lrepeat [llength $levels] [expr {-$dither}]]
 
 # ----------------------------------------------------------------------------
@@ -48,7 +48,7 @@ set calibration [lrepeat [llength $levels] [expr {-$dither}]]
 # decisions, and the engine only reconstructs with q.
 
 set q_code [expr {int(round(16.0 / 30.0 * 65536))}]
-set stop [expr {[converter::track_start $mode 0] + 15.2 * $period}]
+set stop [expr {[converter::track_start $mode 0] + 11.6 * $period}]
 set probes [list xdut.xcore.ra1p xdut.xcore.ra1n xdut.xcore.ra2p xdut.xcore.ra2n \
         xdut.xcore.p1e xdut.xcore.p2e]
 if {[catch {
