@@ -14,7 +14,7 @@ rbf   ibf 0 1meg
 cbf   ibf 0 0.5p
 xbf   vdda 0 vddd ibf 0 vcmif vbpf vbnf vcpf vcnf fullf vrnf vrpf bias
 vmf   vdda vdf 0
-xaf   vdf 0 inpf innf outpf outnf vcmif vbpf vbnf vcpf vcnf fullf vrnf vrpf ota
+xaf   vdf 0 inpf innf outpf outnf vcmif cmsf cmsf vbpf vbnf vcpf vcnf fullf vrnf vrpf ota
 bipf  inpf 0 v=v(vcmif)+v(vd)/2
 binf  innf 0 v=v(vcmif)-v(vd)/2
 clpf  outpf 0 1p
@@ -25,7 +25,7 @@ rbq   ibq 0 1meg
 cbq   ibq 0 0.5p
 xbq   vdda 0 vddd ibq slowq vcmiq vbpq vbnq vcpq vcnq fullq vrnq vrpq bias
 vmq   vdda vdq 0
-xaq   vdq 0 inpq innq outpq outnq vcmiq vbpq vbnq vcpq vcnq fullq vrnq vrpq ota
+xaq   vdq 0 inpq innq outpq outnq vcmiq cmsq cmsq vbpq vbnq vcpq vcnq fullq vrnq vrpq ota
 bipq  inpq 0 v=v(vcmiq)+v(vd)/2
 binq  innq 0 v=v(vcmiq)-v(vd)/2
 clpq  outpq 0 1p

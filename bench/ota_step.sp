@@ -23,7 +23,7 @@ ib    ib 0 10u
 rb    ib 0 1meg
 cb    ib 0 0.5p
 xbias vdda 0 vddd ib slow vcmi vbp vbn vcp vcn full vrn vrp bias
-xota  vdda 0 xp xn op on vcmi vbp vbn vcp vcn full vrn vrp ota
+xota  vdda 0 xp xn op on vcmi cms cms vbp vbn vcp vcn full vrn vrp ota
 xcfp  xn op cap_cmim w=3.8u l=3.8u m=16
 xcfn  xp on cap_cmim w=3.8u l=3.8u m=16
 xcsp  xn bs cap_cmim w=3.8u l=3.8u m=30

@@ -8,7 +8,6 @@
 * from VDDA at 90% (0.9 us) to the last time the common mode is 10 mV or
 * more from VCMI.
 
-
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 
@@ -17,7 +16,7 @@ ib    ib 0 10u
 rb    ib 0 1meg
 cb    ib 0 0.5p
 xbias vdda 0 vddd ib slow vcmi vbp vbn vcp vcn full vrn vrp bias
-xota  vdda 0 vcmi vcmi op on vcmi vbp vbn vcp vcn full vrn vrp ota
+xota  vdda 0 vcmi vcmi op on vcmi cms cms vbp vbn vcp vcn full vrn vrp ota
 clp   op 0 1p
 cln   on 0 1p
 .ends

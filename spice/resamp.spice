@@ -8,7 +8,8 @@
 + SHORT SHORT_N CR_CM CR_CM_N CR_UP CR_UP_N CR_DOWN CR_DOWN_N
 
 * XP feeds the inverting input, so Cf from XP to OUTP closes the loop.
-xota      VDDA VSS XN XP OUTP OUTN VCMI VBP VBN VCP VCN FULL VRN VRP ota
+* CMSENSE and CMIN join here, so a loop bench can open the CMFB loop between them.
+xota      VDDA VSS XN XP OUTP OUTN VCMI CMS CMS VBP VBN VCP VCN FULL VRN VRP ota
 
 xcaps     XP XN BSP BSN BRP BRN OUTP OUTN VSS ra_caps
 

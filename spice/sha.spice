@@ -5,7 +5,8 @@
 .subckt sha VDDA VSS INP INN OUTP OUTN VCMI VCM VBP VBN VCP VCN FULL VRN VRP
 + TRACK TRACK_N ZERO ZERO_N FLIP FLIP_N
 
-xota      VDDA VSS XN XP OUTP OUTN CMREF VBP VBN VCP VCN FULL VRN VRP ota
+* CMSENSE and CMIN join here, so a loop bench can open the CMFB loop between them.
+xota      VDDA VSS XN XP OUTP OUTN CMREF CMS CMS VBP VBN VCP VCN FULL VRN VRP ota
 
 xcaps     XP XN BP BN VSS sha_caps
 
