@@ -45,7 +45,9 @@ set calibration [lrepeat [llength $levels] [expr {-$dither}]]
 # Run
 # ----------------------------------------------------------------------------
 # q is preset to Cf/Cs, which moves no residue: residues depend only on the
-# decisions, and the engine only reconstructs with q.
+# decisions, and the engine only reconstructs with q. The waveforms keep
+# ngspice's own time points, because a residue read on a resampled grid at
+# the early fall mixes in the kick that follows it.
 
 set q_code [expr {int(round(16.0 / 30.0 * 65536))}]
 set stop [expr {[converter::track_start $mode 0] + 11.6 * $period}]
@@ -53,7 +55,7 @@ set probes [list xdut.xcore.ra1p xdut.xcore.ra1n xdut.xcore.ra2p xdut.xcore.ra2n
         xdut.xcore.p1e xdut.xcore.p2e]
 if {[catch {
     set deck [converter::deck $root $folder $header $netlist $mode $vdd $vddd $q_code \
-            $levels $calibration $stop $probes]
+            $levels $calibration $stop $probes "" 0]
     set log [spice::run $folder residue $deck]
     set columns [measure::read_columns [file join $folder waves.txt]]
 } message]} {
