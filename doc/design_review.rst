@@ -11,7 +11,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had
 only the specification and the plan. The table below keeps each finding in
 the project's terms, with its fix and the run that covers it. A second set of
-cases, found later by reading the plan, follows in section 2.
+cases, found later by reading the plan, follows in section 2, and the review
+of the first cut and of the revised plan in section 3.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +178,193 @@ exists.
        within it.
      - Engine tests (make test): no DVALID in the window in either
        direction.
+
+3. Review of the first cut and of the revised plan
+--------------------------------------------------
+
+The first cut was reviewed after its first sign-off run by reading its
+netlists and benches and by short runs of its own decks, and the revised
+plan was reviewed once more by reading and arithmetic. The table below
+keeps each finding in the project's terms. Results are from the schematics,
+by ``signoff sim`` of each bench at each corner on a clean clone of this
+version, as the README's results section describes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R10
+     - In fast mode the residue chain neither settles nor is free of memory.
+       At tt g1 = 1.782 with a late time constant of 3 ns, a slewing start
+       and a gain-boost doublet, and RA1 fed from RA2 falls 1.1 to 1.4 % off
+       the line fitted to source-fed points.
+     - high
+     - Held-charge settling error at most 0.5 % and a fit residual, history
+       included, of at most 0.15 % of range. The op-amp's pair carries
+       twice the current and both gain boosters four times theirs, with
+       short devices and output capacitors (doc/failures.rst 1.10).
+     - ota_step by signoff sim: step error after one phase 0.17 % at tt,
+       0.23 % at ss and 0.24 % at ff, fast mode. Residue chain fit residual
+       in fast mode 0.04 and 0.09 % at tt, 0.21 and 0.08 % at ss (RA1
+       missed), 0.10 and 0.11 % at ff. g in fast mode 1.852 to 1.860 and in
+       slow mode 1.854 to 1.868, over the 1.86 budget at ss in slow mode.
+   * - R11
+     - The block bench measured g from a bottom-plate voltage at two levels
+       with d = +1 and a 100 ohm source, so the model started from a g that
+       the transistors do not have (agreement 3 LSB at tt).
+     - high
+     - g, r and the offset of each amplifier come from a straight-line fit
+       of every residue held on the next Cs in a conversion of three inputs,
+       fed from the SHA, the calibration input and the other amplifier
+       (scripts/chain.tcl, inside dc_fast and dc_slow).
+     - dc_fast and dc_slow at every corner print the fit (chain_g1,
+       chain_g2, chain_r1_per_g1 and so on). At tt in fast mode g1 = 1.8602
+       and g2 = 1.8601.
+   * - R12
+     - Block decks used Gear at reltol 1e-4 and the converter trapezoidal
+       integration at 3e-3, which rang on the 60 ps phase edges.
+     - high
+     - One setting, Gear at reltol 1e-3, from the configuration for every
+       deck, chosen by a comparison of held residues against Gear at 5e-5
+       (doc/simulator_setting.rst).
+     - make setting-study on the first-cut schematic: trapezoidal
+       integration 4.8 to 5.9 mV off the reference at tt, Gear at 1e-3
+       0.73 mV. The references agree only within 0.37 mV at tt and 2.2 mV at
+       ss, so the 0.2 mV budget is not shown (pending).
+   * - R13
+     - The converter started converting before its op-amps had started, and
+       at ss the SHA held its first samples with its common mode at the
+       rail (the 249 % residue).
+     - high
+     - CLK is held still for 0.5 us after the supply ramp and RST_N is
+       released after it in every converter deck. The CMFB sense resistors
+       are cut from 900 and 1100 um to 400 and 300 um of rhigh.
+     - startup at every corner: common-mode error 2 us after the ramp at
+       most 7.7 mV at full bias and 20.0 mV at quarter bias (met), but the
+       time to a 10 mV window from a rail is up to 571 and 802 ns at ss and
+       not reached at ff quarter bias (pending, startup_time). dc_fast at ss
+       converts within 1 LSB after the 0.5 us hold.
+   * - R14
+     - An undecided comparator leaves Cr at VCM while the engine reads the
+       latch's old state.
+     - medium
+     - The comparator bench clocks the StrongARM from the phase generator
+       and prints its decision time against the gap at VCM, VCMI and VCMI
+       less 40 mV.
+     - Comparator bench by signoff sim: a 10 uV input decides 246 ps before
+       the gap ends at tt, 77 ps at ss and 147 ps at ff at the lowest
+       reachable common mode. VCMI falls under 0.45 V only at ff (0.438 V),
+       where the comparator still decides in the gap.
+   * - R15
+     - The reference gain split between RA1 and RA2 has no budget, and the
+       first cut's r/g of 0.5015 and 0.509 gives INL 1.34 LSB.
+     - high
+     - Budget of 0.3 % (3 sigma) on r1/g1 - r2/g2, printed by the residue
+       chain.
+     - Residue chain without mismatch: reference-gain split 0.04 % at tt,
+       0.08 % at ss and 0.02 % at ff in fast mode, gain split at most
+       0.11 %. Not run with mismatch yet (mismatch_blocks pending).
+   * - R16
+     - The common-mode phase margin rows inject at the op-amp outputs, so
+       the CMFB loop stays closed and the figure is the outer loop through
+       the capacitors.
+     - high
+     - The CMFB sense output and input are the op-amp's ports CMSENSE and
+       CMIN, joined in the levels above, and ra_loop and sha_loop open the
+       CMFB loop there. The loop's gain stays under unity at every
+       frequency, because the pair's own common-mode feedback through the
+       capacitors holds the output, so the decks print 180 degrees and the
+       peak gain beside it.
+     - ra_loop and sha_loop at every corner: pm_cm 180 degrees (no
+       crossing, peak loop gain -11.1 to -29.3 dB), pm_dm 85.1 to 97.5
+       degrees.
+   * - R17
+     - SHA gain error of 0.97 % against 0.3 %.
+     - medium
+     - Traced to the op-amp's settling in its reset phase (3.4 mV left on
+       the inputs when they open, following the previous sample) and to the
+       bench, which loaded the track phase with RA1 and alternated the
+       sample's sign. The bench now separates the static gain from the
+       memory.
+     - SHA deck by signoff sim: gain error 0.20 % at tt and 0.11 % at ss,
+       and in the sign-off run's dc_fast 0.29 % at ff, within 0.3 %.
+   * - R18
+     - The measurement tests could not catch a wrong worst, a garbled
+       waveform or bit level, or a shifted DVALID schedule, and the engine
+       converged only from below with equal gains.
+     - medium
+     - Tests with unequal values in both orders, garbled inputs,
+       measure::pair_strobes with shifted schedules, and convergence from
+       above and below with a 0.4 % gain split and a 0.3 % reference-gain
+       split.
+     - make test: 235 passed, 0 failed.
+   * - R19
+     - One fast whole-converter run took 1000 to 1340 s and the residue
+       bench ran the whole converter 30 times; sign-off took 54 minutes.
+     - medium
+     - Engine latency from 22 to 11 cycles, no lead sample, a residue bench
+       of 15 cycles after start-up, each bench's ngspice CPU seconds
+       printed by CI.
+     - A fast whole-converter transient took 1470 to 1600 s of ngspice CPU
+       time at Gear reltol 1e-3 on a loaded machine (missed, budget 600 s).
+   * - R20
+     - SLOW_BIAS is low during reset even with SLOW high.
+     - low
+     - SLOW_BIAS follows the SLOW pin until the first cycle after reset.
+     - make test: the reset_bias engine test.
+   * - R21
+     - The op-amp's PMOS source M5 is 18 mV into triode at full swing at ss.
+     - low
+     - Not changed in this version.
+     - Not run.
+   * - R22
+     - IBIAS is fixed, so gm falls with temperature and a current sized at
+       ss leaves 1.0 to 1.6 % settling error at ff, 85 C.
+     - high
+     - The op-amp was sized at ff (see R10).
+     - ota_step at ff_1p32V_85C: 0.24 % in fast mode.
+   * - R23
+     - With only the three leaves listed, nothing checks the wiring between
+       them in the drawn residue amplifier.
+     - high
+     - The assembly ra_core is listed too.
+     - Not built yet: the layout is pending (layout_ra1).
+   * - R24
+     - Once the converter takes the layout, the schematic phase margins are
+       no longer shown.
+     - medium
+     - A make target runs ra_loop with signoff sim --schematic.
+     - Not built yet (layout_ra1).
+   * - R25
+     - A smaller unit capacitor was gated on the gain split, but the
+       reference-gain split binds first.
+     - medium
+     - Size the unit capacitor against the reference-gain split.
+     - Not run: no mismatch runs of the residue chain yet.
+   * - R26
+     - The CPU budget is already spent at about 13 s a fast cycle.
+     - medium
+     - Each bench in cycles, CLK held still through start-up, the residue
+       bench shortened.
+     - A dc bench takes about 70 CPU minutes and a residue run about 14, far
+       over the 200-minute total (pending, ci_time).
+   * - R27
+     - sha_loop's operating point converged only through the transient
+       fallback.
+     - medium
+     - A level-shifted choke gives the hold configuration's op-amp inputs a
+       DC path.
+     - sha_loop at every corner: the operating point converges by gmin
+       stepping, without the transient fallback (log at tt read), and
+       pm_sha_dm is 85.1 to 97.5 degrees.
+   * - R28
+     - The first-cut engine synthesised to 7,785 cells.
+     - medium
+     - The ten weights q^i are kept in registers and refreshed by one
+       multiplier, and the decisions are summed once d9 is read.
+     - Not run through the flow (engine_flow pending).

@@ -54,10 +54,26 @@ from schematic simulations with ``signoff sim`` at the corner named.
    (ff) left saturation at the swing ends. VRP moved to 0.13 V under VDDA,
    VRN tracks 0.3 of the pair's gate voltage, and the cascodes were widened.
 
-1.9 Loop crossing of 47 MHz and step error over 2 % at ss and ff (open)
+1.9 Loop crossing of 47 MHz and step error over 2 % at ss and ff
    The lower pair drain voltage, wider cascodes and the boosters' dynamics
    lowered the amplifying loop's crossing from 66 to 47 MHz at tt. The step
    error after 11 ns is 2.25 % at ss and 2.72 % at ff against 2 %.
+   Closed by 1.10.
+
+1.10 Fast-mode settling of 95 to 98 %
+   The slow tail and the overshoot came from the gain boosters rather than
+   the main loop, and more pair current alone overshot by about 2 %. The
+   pair now carries twice the current (about 0.77 mA an op-amp at tt, full
+   bias), the cascodes are 1.5 times as wide, and both boosters run at four
+   times their current with short devices and a 6 um by 6 um cap_cmim on
+   each output, which stopped their ringing at ss. The CMFB sense is 400
+   and 300 um of rhigh, whose distributed capacitance had set the start-up.
+   ``signoff sim`` of ota_step gives a step error after one phase of 0.17 %
+   at tt, 0.23 % at ss and 0.24 % at ff in fast mode, against 1.5 % before.
+   Still missed on this op-amp: the gain drop at 0.19 V swing a side (13.4 %
+   at ss, 21.7 % at ff, budget 10 %), the start-up to a 10 mV window (up
+   to 0.80 us at ss, budget 0.5 us) and g in slow mode up to 1.870 (budget
+   1.82 to 1.86), which needs about 0.5 % more Cf.
 
 2. Comparator, switches and phases
 ----------------------------------
@@ -126,16 +142,15 @@ from schematic simulations with ``signoff sim`` at the corner named.
    from 0.5604 to 0.5651). Codes 112 and 143 did not move, so the error is
    in the transistors' own conversion and not in q. Slow mode at the same
    corner is within 1 LSB, which points at fast-mode settling.
-   Closed by 3.9 and 3.11: with g taken from the held residues of a real
-   conversion, the same circuit at the same corner converts within 1 LSB.
+   See 3.9, 3.10 and 3.13 for the attempts that followed.
 
-3.7 Fast mode at ss_1p08V_m40C (open)
+3.7 Fast mode at ss_1p08V_m40C
    The residue amplifier reaches g1 = 1.53 in fast mode at ss, because its
    input sampling and its amplifying loop both settle too slowly there
    (RA1's input is sampled 7.5 % short of the source). With ten decisions at
    g = 1.53 the codes miss by up to 10 LSB.
 
-3.8 Residue peak up to 245 % at ss_1p08V_m40C (open)
+3.8 Residue peak up to 245 % at ss_1p08V_m40C
    With fixed-seed mismatch at ss, eight of the ten samples put a residue
    beyond the next stage's range (up to 249.3 %), while tt stays at or under
    96.4 % and ff at or under 94.9 % over their ten samples. Fast mode does not
@@ -154,7 +169,8 @@ from schematic simulations with ``signoff sim`` at the corner named.
    ``signoff sim`` of dc_fast at tt_1p20V_27C on the first-cut schematic with
    this bench, the start-up hold of 3.11 and trapezoidal integration gave
    codes 17, 49, 81, 111, 143, 175, 206 and 238: error 1 LSB and agreement
-   1 LSB. This was the third recorded attempt at dc_fast_typical.
+   1 LSB. This was the third recorded attempt at dc_fast_typical, but it
+   stood on the trapezoidal setting of 3.10.
 
 3.10 Trapezoidal integration misread the held residues
    At reltol 3e-3 the trapezoidal method stepped across the 60 ps phase
@@ -175,4 +191,41 @@ from schematic simulations with ``signoff sim`` at the corner named.
    master cycles, 30 times. It now runs the calibration slot with d0 forced
    against the largest dither and two samples at the comparators'
    thresholds, 15 master cycles after the first track phase.
+
+3.13 Codes 16 and 239 off by 2 LSB with the first-cut op-amp under Gear
+   With Gear at reltol 1e-3 (3.10) and the residue chain of 3.9, the
+   first-cut circuit gave codes 16, 49, 80, 112, 144, 174, 206 and 237 at
+   tt_1p20V_27C (error 2 LSB, agreement 2 LSB, g1 = 1.824, g2 = 1.818) and
+   17, 49, 81, 112, 143, 174, 206 and 237 at ss_1p08V_m40C (error 2 LSB,
+   agreement 0 LSB, g1 = 1.799, g2 = 1.788), by ``signoff sim`` of dc_fast.
+   The residue chain's fit left 0.57 to 0.69 % of range, four times the
+   0.15 % budget, so no single g describes these amplifiers. This was the
+   fourth recorded attempt at dc_fast_typical. The op-amp was then
+   redesigned for settling (1.10).
+
+3.14 SHA gain error of 0.97 % was the op-amp's reset settling
+   The SHA bench loaded the track phase with RA1's Cs, which the converter
+   never does, and alternated the sample's sign, so the previous sample's
+   memory read as gain. On the first-cut op-amp the op-amp inputs still
+   carried 3.4 mV (0.95 % of a 0.36 V input) when the reset opened, following
+   the previous held output, and the gain boosters were still moving. With
+   the bench corrected the first-cut op-amp gave -0.32 % at tt, and with the
+   redesigned op-amp of 1.10 ``signoff sim`` of the SHA deck gives 0.20 % at
+   tt_1p20V_27C and 0.11 % at ss_1p08V_m40C, within the 0.3 % budget.
+
+3.15 Fast mode and the residue peak at ss, closed
+   With the start-up hold (3.11), the residue chain (3.9), Gear at reltol
+   1e-3 and the op-amp of 1.10, ``signoff sim`` of dc_fast at
+   ss_1p08V_m40C gives codes 16, 48, 80, 112, 143, 175, 207 and 238 (error
+   1 LSB, agreement 0 LSB) with g1 = 1.8587, and the nominal residue run
+   there peaks at 96.83 %. This closes 3.7 and 3.8 on the nominal circuit.
+   The residue row's ten mismatch samples were not completed (3.16).
+
+3.16 Whole-converter benches stopped by their time limit
+   In one sign-off run the six dc benches, each a residue chain and then a
+   whole-converter transient at Gear reltol 1e-3 (about 50 CPU minutes),
+   shared the machine with 24 extra residue runs and hit their 60-minute
+   limit, and those residue runs hit their own 40-minute limit. The dc
+   benches now have 90 minutes. On an unloaded 8-core machine a dc bench
+   takes about 55 minutes and a residue run about 10.
 

@@ -3,9 +3,10 @@
 # ============================================================================
 # Usage: tclsh scripts/cpu_report.tcl build/signoff/NAME
 #
-# Every ngspice run of the project ends with "rusage all", whose line "Total
-# analysis time (seconds) = X" is summed over each bench's folder, every
-# corner and sample included. Time spent outside ngspice is not counted.
+# The whole-converter, residue-chain and residue runs end with "rusage all",
+# whose line "Total analysis time (seconds) = X" is summed over each bench's
+# folder, every corner and sample included. A bench whose decks print no
+# such line is reported as not recorded. Time outside ngspice is not counted.
 
 proc fail {message} {
     puts stderr "cpu_report: $message"
@@ -43,7 +44,11 @@ foreach bench [lsort [glob -nocomplain -types d -tails -directory $folder *]] {
             incr runs
         }
     }
-    puts [format "%-16s %6d %10.1f" $bench $runs $seconds]
+    if {$runs} {
+        puts [format "%-16s %6d %10.1f" $bench $runs $seconds]
+    } else {
+        puts [format "%-16s %6d %10s" $bench $runs "not recorded"]
+    }
     set total [expr {$total + $seconds}]
     incr runs_total $runs
 }

@@ -21,7 +21,7 @@ write [file join $top spec beta tt run.log] "no timing here"
 
 set output [exec tclsh $script $top]
 check report_alpha {[regexp {alpha\s+3\s+67\.5} $output]}
-check report_beta  {[regexp {beta\s+0\s+0\.0} $output]}
+check report_beta  {[regexp {beta\s+0\s+not recorded} $output]}
 check report_total {[regexp {total\s+3\s+67\.5} $output]}
 fails report_missing {exec tclsh $script [file join $top nothing]}
 fails report_usage   {exec tclsh $script}
