@@ -29,10 +29,11 @@ of the first cut and of the revised plan in section 3.
      - high
      - Cs/Cf = 30/16 with Cr = 15 units, op-amp DC gain of at least 60 dB, so
        that g stays within 1.82 to 1.86.
-     - Residue amplifier block bench (bench/resamp.sp) inside dc_fast and
-       dc_slow at tt_1p20V_27C, schematic: g1 = 1.782 and g2 = 1.793 in fast
-       mode (missed, incomplete settling), g1 = 1.842 and g2 = 1.834 in slow
-       mode (met). Model runs with g forced to 1.72 to 1.86 not built yet.
+     - Residue chain inside dc_fast and dc_slow at every corner, schematic:
+       g from 1.852 to 1.860 in fast mode and 1.854 to 1.868 in slow mode,
+       over the budget's top at ss in slow mode (see R10). The first cut's
+       block bench had given g1 = 1.782 in fast mode at tt. Model runs with
+       g forced to 1.72 to 1.86 not built yet.
    * - R2
      - Engine controls race the phases that gate them, so a select can open
        or close while a capacitor still samples.
