@@ -219,7 +219,7 @@ from schematic simulations with ``signoff sim`` at the corner named.
    ss_1p08V_m40C gives codes 16, 48, 80, 112, 143, 175, 207 and 238 (error
    1 LSB, agreement 0 LSB) with g1 = 1.8587, and the nominal residue run
    there peaks at 96.83 %. This closes 3.7 and 3.8 on the nominal circuit.
-   The residue row's ten mismatch samples were not completed (3.16).
+   With mismatch the residue row is missed (3.17).
 
 3.16 Whole-converter benches stopped by their time limit
    In one sign-off run the six dc benches, each a residue chain and then a
@@ -228,4 +228,15 @@ from schematic simulations with ``signoff sim`` at the corner named.
    limit, and those residue runs hit their own 40-minute limit. The dc
    benches now have 90 minutes. On an unloaded 8-core machine a dc bench
    takes about 55 minutes and a residue run about 10.
+
+3.17 Residue peak of 98.4 to 98.8 % with mismatch (open)
+   With the held residue read on ngspice's own time points, the residue
+   bench's first 8 mismatch samples peak at up to 98.38 % at tt_1p20V_27C
+   and 98.76 % at ff_1p32V_85C, against 98 % (``signoff sim`` of residue
+   with ``--samples 10``). The peak is always RA1's first residue of the
+   calibration slot, with d0 forced against the largest clipped dither
+   (-7.8 mV), which spreads from 380 to 395 mV over the samples. With g
+   near 1.86 this case sits at 97 % without mismatch. The spread is larger
+   than the capacitor ratios explain and was not traced. First attempt on
+   this op-amp.
 

@@ -30,10 +30,10 @@ peak.
 The figures below are from the schematics (no layout exists yet and no model
 bench is built). Each comes from `signoff sim CONFIG BENCH --corner NAME` of
 the sign-off configuration's own bench on a clean clone of this version,
-one run for each bench and corner, on 8 cores. The residue row's figure is
-the nominal run (`--samples 0`); its ten mismatch samples at each corner
-were not completed in this session. A figure that misses its
-limit stands in `signoff/pending` with its reason.
+one run for each bench and corner, on 8 cores. The residue row is given for
+the nominal run (`--samples 0`) and for the first 8 of its 10 mismatch
+samples at tt and ff (`--samples 10`); ss with mismatch was not run. A
+figure that misses its limit stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C |
 |---|---|---|---|---|
@@ -44,6 +44,7 @@ limit stands in `signoff/pending` with its reason.
 | power_fast, analog (judged at tt) | at most 4 mW | 3.16 mW | 2.32 mW | 4.03 mW |
 | power_slow, analog (judged at tt) | at most 1.5 mW | 0.96 mW | 0.70 mW | 1.25 mW |
 | residue_peak, nominal (no mismatch) | at most 98 % | 96.92 | 96.83 | 97.10 |
+| residue_peak, worst of 8 of 10 mismatch samples | at most 98 % | 98.38 (missed) | not run | 98.76 (missed) |
 | pm_ra_dm full / quarter | at least 60 deg | 92.9 / 86.9 | 94.2 / 91.8 | 94.4 / 87.4 |
 | pm_ra_cm full / quarter | at least 60 deg | 180 / 180 | 180 / 180 | 180 / 180 |
 | pm_sha_dm full / quarter | at least 60 deg | 89.4 / 85.1 | 86.6 / 86.2 | 97.5 / 87.7 |
