@@ -10,8 +10,11 @@ CONFIG    := signoff/amendgain_adc.toml
 CORNER    ?= tt_1p20V_27C
 
 STUDIES   := bench/studies.toml
+BLOCKS    := bench/blocks.toml
+BENCHES   := ota_dc ota_step strongarm switches sha resamp phasegen ra_loop sha_loop startup
+CROSSINGS := ss_1p08V_m40C ff_1p08V_85C tt_wcs_1p20V_27C tt_bcs_1p20V_27C
 
-.PHONY: all netlists rtl test converter signoff setting-study resamp clean
+.PHONY: all netlists rtl test converter signoff setting-study resamp blocks crossings clean
 
 all: netlists rtl
 
@@ -61,6 +64,23 @@ setting-study: all
 resamp: all
 	signoff sim $(STUDIES) resamp_fast --corner $(CORNER)
 	signoff sim $(STUDIES) resamp_slow --corner $(CORNER)
+
+# Every block bench at CORNER, and at the crossings of the specification's
+# ranges. A bench that misses a row or fails is named at the end, after
+# the others have run, and the target fails.
+blocks: all
+	@failed=""; for bench in $(BENCHES); do \
+	    signoff sim $(BLOCKS) $$bench --corner $(CORNER) || failed="$$failed $$bench"; \
+	done; \
+	test -z "$$failed" || { echo "not met or not run:$$failed"; exit 1; }
+
+crossings: all
+	@failed=""; for corner in $(CROSSINGS); do \
+	    for bench in $(BENCHES); do \
+	        signoff sim $(BLOCKS) $$bench --corner $$corner || failed="$$failed $$bench@$$corner"; \
+	    done; \
+	done; \
+	test -z "$$failed" || { echo "not met or not run:$$failed"; exit 1; }
 
 clean:
 	rm -rf build/netlist build/rtl build/signoff build/model
