@@ -285,100 +285,101 @@ C {lab_pin.sym} 680 1070 0 0 {name=l178 lab=BRN}
 C {sg13g2_pr/cap_cmim.sym} 800 1040 0 0 {name=CRN15 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1010 0 0 {name=l179 lab=XN}
 C {lab_pin.sym} 800 1070 0 0 {name=l180 lab=BRN}
-C {sg13g2_pr/cap_cmim.sym} 920 1040 0 0 {name=CFP1 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+T {Cf units 3.82u x 3.82u, 1 % over Cu: g moves from 1.86 to 1.84, the middle of its window, and r/g = Cr/Cs stays 0.5} 900 985 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 920 1040 0 0 {name=CFP1 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 920 1010 0 0 {name=l181 lab=XP}
 C {lab_pin.sym} 920 1070 0 0 {name=l182 lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1040 1040 0 0 {name=CFP2 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 1040 0 0 {name=CFP2 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1010 0 0 {name=l183 lab=XP}
 C {lab_pin.sym} 1040 1070 0 0 {name=l184 lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1160 1040 0 0 {name=CFP3 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1160 1040 0 0 {name=CFP3 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1160 1010 0 0 {name=l185 lab=XP}
 C {lab_pin.sym} 1160 1070 0 0 {name=l186 lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1280 1040 0 0 {name=CFP4 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 1040 0 0 {name=CFP4 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1010 0 0 {name=l187 lab=XP}
 C {lab_pin.sym} 1280 1070 0 0 {name=l188 lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1400 1040 0 0 {name=CFP5 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 1040 0 0 {name=CFP5 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1010 0 0 {name=l189 lab=XP}
 C {lab_pin.sym} 1400 1070 0 0 {name=l190 lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1520 1040 0 0 {name=CFP6 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1520 1040 0 0 {name=CFP6 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 1010 0 0 {name=l191 lab=XP}
 C {lab_pin.sym} 1520 1070 0 0 {name=l192 lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 200 1160 0 0 {name=CFP7 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1160 0 0 {name=CFP7 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1130 0 0 {name=l193 lab=XP}
 C {lab_pin.sym} 200 1190 0 0 {name=l194 lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 320 1160 0 0 {name=CFP8 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 1160 0 0 {name=CFP8 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 1130 0 0 {name=l195 lab=XP}
 C {lab_pin.sym} 320 1190 0 0 {name=l196 lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 440 1160 0 0 {name=CFP9 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 1160 0 0 {name=CFP9 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 440 1130 0 0 {name=l197 lab=XP}
 C {lab_pin.sym} 440 1190 0 0 {name=l198 lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 560 1160 0 0 {name=CFP10 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 1160 0 0 {name=CFP10 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 560 1130 0 0 {name=l199 lab=XP}
 C {lab_pin.sym} 560 1190 0 0 {name=l200 lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 680 1160 0 0 {name=CFP11 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 1160 0 0 {name=CFP11 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 680 1130 0 0 {name=l201 lab=XP}
 C {lab_pin.sym} 680 1190 0 0 {name=l202 lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 800 1160 0 0 {name=CFP12 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1160 0 0 {name=CFP12 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1130 0 0 {name=l203 lab=XP}
 C {lab_pin.sym} 800 1190 0 0 {name=l204 lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 920 1160 0 0 {name=CFP13 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 1160 0 0 {name=CFP13 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 920 1130 0 0 {name=l205 lab=XP}
 C {lab_pin.sym} 920 1190 0 0 {name=l206 lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1040 1160 0 0 {name=CFP14 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 1160 0 0 {name=CFP14 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1130 0 0 {name=l207 lab=XP}
 C {lab_pin.sym} 1040 1190 0 0 {name=l208 lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1160 1160 0 0 {name=CFP15 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1160 1160 0 0 {name=CFP15 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1160 1130 0 0 {name=l209 lab=XP}
 C {lab_pin.sym} 1160 1190 0 0 {name=l210 lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1280 1160 0 0 {name=CFP16 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 1160 0 0 {name=CFP16 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1130 0 0 {name=l211 lab=XP}
 C {lab_pin.sym} 1280 1190 0 0 {name=l212 lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1400 1160 0 0 {name=CFN1 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 1160 0 0 {name=CFN1 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1130 0 0 {name=l213 lab=XN}
 C {lab_pin.sym} 1400 1190 0 0 {name=l214 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1520 1160 0 0 {name=CFN2 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1520 1160 0 0 {name=CFN2 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 1130 0 0 {name=l215 lab=XN}
 C {lab_pin.sym} 1520 1190 0 0 {name=l216 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 200 1280 0 0 {name=CFN3 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1280 0 0 {name=CFN3 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1250 0 0 {name=l217 lab=XN}
 C {lab_pin.sym} 200 1310 0 0 {name=l218 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 320 1280 0 0 {name=CFN4 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 1280 0 0 {name=CFN4 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 1250 0 0 {name=l219 lab=XN}
 C {lab_pin.sym} 320 1310 0 0 {name=l220 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 440 1280 0 0 {name=CFN5 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 1280 0 0 {name=CFN5 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 440 1250 0 0 {name=l221 lab=XN}
 C {lab_pin.sym} 440 1310 0 0 {name=l222 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 560 1280 0 0 {name=CFN6 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 1280 0 0 {name=CFN6 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 560 1250 0 0 {name=l223 lab=XN}
 C {lab_pin.sym} 560 1310 0 0 {name=l224 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 680 1280 0 0 {name=CFN7 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 1280 0 0 {name=CFN7 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 680 1250 0 0 {name=l225 lab=XN}
 C {lab_pin.sym} 680 1310 0 0 {name=l226 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 800 1280 0 0 {name=CFN8 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1280 0 0 {name=CFN8 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1250 0 0 {name=l227 lab=XN}
 C {lab_pin.sym} 800 1310 0 0 {name=l228 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 920 1280 0 0 {name=CFN9 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 1280 0 0 {name=CFN9 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 920 1250 0 0 {name=l229 lab=XN}
 C {lab_pin.sym} 920 1310 0 0 {name=l230 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1040 1280 0 0 {name=CFN10 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 1280 0 0 {name=CFN10 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1250 0 0 {name=l231 lab=XN}
 C {lab_pin.sym} 1040 1310 0 0 {name=l232 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1160 1280 0 0 {name=CFN11 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1160 1280 0 0 {name=CFN11 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1160 1250 0 0 {name=l233 lab=XN}
 C {lab_pin.sym} 1160 1310 0 0 {name=l234 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1280 1280 0 0 {name=CFN12 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 1280 0 0 {name=CFN12 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1250 0 0 {name=l235 lab=XN}
 C {lab_pin.sym} 1280 1310 0 0 {name=l236 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1400 1280 0 0 {name=CFN13 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 1280 0 0 {name=CFN13 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1250 0 0 {name=l237 lab=XN}
 C {lab_pin.sym} 1400 1310 0 0 {name=l238 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1520 1280 0 0 {name=CFN14 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1520 1280 0 0 {name=CFN14 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 1250 0 0 {name=l239 lab=XN}
 C {lab_pin.sym} 1520 1310 0 0 {name=l240 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=CFN15 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=CFN15 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1370 0 0 {name=l241 lab=XN}
 C {lab_pin.sym} 200 1430 0 0 {name=l242 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 320 1400 0 0 {name=CFN16 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 1400 0 0 {name=CFN16 model=cap_cmim w=3.82u l=3.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 1370 0 0 {name=l243 lab=XN}
 C {lab_pin.sym} 320 1430 0 0 {name=l244 lab=OUTN}
 C {sg13g2_pr/cap_cmim.sym} 440 1400 0 0 {name=CD1 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
