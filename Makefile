@@ -83,4 +83,4 @@ crossings: all
 	test -z "$$failed" || { echo "not met or not run:$$failed"; exit 1; }
 
 clean:
-	rm -rf build/netlist build/rtl build/signoff build/model
+	rm -rf build/netlist build/rtl build/signoff build/model build/blocks

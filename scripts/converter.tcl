@@ -33,8 +33,56 @@ proc converter::read_file {path} {
 # ----------------------------------------------------------------------------
 # The residue amplifier, comparator and SHA decks run in parallel at the
 # bench's corner. Their figures become the model's parameters for one mode.
+# The dc and model benches of one mode need the same runs at each corner, so
+# the first to finish keeps the figures in build/blocks under a digest of
+# the corner, the cells, the decks and the scripts, and the other takes them
+# from there. The kit's model files and ngspice are not in the digest, so
+# make clean empties build/blocks.
+
+proc converter::digest {root header netlist mode vdd vddd} {
+    package require sha1
+    set parts [list $mode $vdd $vddd]
+    # signoff heads each bench's copy of the cells with the bench's name
+    foreach path [list $header $netlist] {
+        lappend parts [join [lsearch -all -inline -not -regexp \
+                [split [converter::read_file $path] \n] {^\*}] \n]
+    }
+    foreach path [lsort [glob -directory $root spice/*.spice rtl/*.sv scripts/chain.tcl \
+            scripts/converter.tcl scripts/measure.tcl scripts/spice.tcl \
+            bench/strongarm.sp bench/sha.sp]] {
+        lappend parts [converter::read_file $path]
+    }
+    return [sha1::sha1 -hex [join $parts \x00]]
+}
 
 proc converter::block_parameters {root folder header netlist mode vdd vddd} {
+    set store [file join $root build blocks [converter::digest $root $header $netlist $mode $vdd $vddd].txt]
+    if {[file exists $store]} {
+        set kept [converter::read_file $store]
+        if {[catch {dict get $kept parameters} parameters] || [catch {dict get $kept report} report]} {
+            error "garbled block figures in $store"
+        }
+        puts [join $report \n]
+        puts "blocks_kept       = 1"
+        return $parameters
+    }
+    set kept [converter::run_blocks $root $folder $header $netlist $mode $vdd $vddd]
+
+    # a bench running beside this one may write the same file
+    file mkdir [file dirname $store]
+    set partial $store.[pid]
+    set channel [open $partial w]
+    puts $channel [dict remove $kept cpu_s]
+    close $channel
+    file rename -force $partial $store
+
+    puts [join [dict get $kept report] \n]
+    puts [format "chain_cpu_s       = %.1f" [dict get $kept cpu_s]]
+    puts "blocks_kept       = 0"
+    return [dict get $kept parameters]
+}
+
+proc converter::run_blocks {root folder header netlist mode vdd vddd} {
     set decks {strongarm sha}
     set runs {}
     foreach name $decks {
@@ -52,7 +100,7 @@ proc converter::block_parameters {root folder header netlist mode vdd vddd} {
     set comparator [measure::figures [dict get $logs strongarm] {offset_lo_mv}]
     set sha [measure::figures [dict get $logs sha] {gain_error_pct offset_mv}]
     set vos [expr {[dict get $comparator offset_lo_mv] * 1e-3}]
-    return [dict create \
+    set parameters [dict create \
             g1         [dict get $chain ra1 g] \
             g2         [dict get $chain ra2 g] \
             r1         [dict get $chain ra1 r] \
@@ -63,6 +111,8 @@ proc converter::block_parameters {root folder header netlist mode vdd vddd} {
             vos2       $vos \
             sha_gain   [expr {1.0 - [dict get $sha gain_error_pct] / 100.0}] \
             sha_offset [expr {[dict get $sha offset_mv] * 1e-3}]]
+    return [dict create parameters $parameters report [dict get $chain report] \
+            cpu_s [dict get $chain cpu_s]]
 }
 
 # ----------------------------------------------------------------------------
@@ -123,21 +173,24 @@ proc converter::residue_chain {root folder header netlist mode vdd vddd} {
         error "no analysis time in the residue chain log"
     }
     dict set result cpu_s $cpu
+    set report {}
     foreach amplifier {1 2} {
         set fit [dict get $result ra$amplifier]
-        puts [format "chain_g%d         = %.6f" $amplifier [dict get $fit g]]
-        puts [format "chain_r%d_per_g%d  = %.6f" $amplifier $amplifier [expr {[dict get $fit r] / [dict get $fit g]}]]
-        puts [format "chain_offset%d_mv = %.4f" $amplifier [expr {[dict get $fit offset] * 1e3}]]
-        puts [format "chain_fit%d_pct   = %.4f" $amplifier [expr {100.0 * [dict get $fit worst] / 0.4}]]
-        puts [format "chain_pairs%d     = %d" $amplifier [dict get $fit count]]
+        lappend report \
+            [format "chain_g%d         = %.6f" $amplifier [dict get $fit g]] \
+            [format "chain_r%d_per_g%d  = %.6f" $amplifier $amplifier [expr {[dict get $fit r] / [dict get $fit g]}]] \
+            [format "chain_offset%d_mv = %.4f" $amplifier [expr {[dict get $fit offset] * 1e3}]] \
+            [format "chain_fit%d_pct   = %.4f" $amplifier [expr {100.0 * [dict get $fit worst] / 0.4}]] \
+            [format "chain_pairs%d     = %d" $amplifier [dict get $fit count]]
     }
     set g1 [dict get $result ra1 g]
     set g2 [dict get $result ra2 g]
     set k1 [expr {[dict get $result ra1 r] / $g1}]
     set k2 [expr {[dict get $result ra2 r] / $g2}]
-    puts [format "chain_g_split_pct = %.4f" [expr {200.0 * ($g1 - $g2) / ($g1 + $g2)}]]
-    puts [format "chain_r_split_pct = %.4f" [expr {200.0 * ($k1 - $k2) / ($k1 + $k2)}]]
-    puts [format "chain_cpu_s       = %.1f" $cpu]
+    lappend report \
+        [format "chain_g_split_pct = %.4f" [expr {200.0 * ($g1 - $g2) / ($g1 + $g2)}]] \
+        [format "chain_r_split_pct = %.4f" [expr {200.0 * ($k1 - $k2) / ($k1 + $k2)}]]
+    dict set result report $report
     return $result
 }
 

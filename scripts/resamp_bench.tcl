@@ -27,6 +27,8 @@ if {[catch {
 } message]} {
     fail $message
 }
-if {[catch {converter::residue_chain $root $folder $header $netlist $mode $vdd $vddd} message]} {
-    fail $message
+if {[catch {converter::residue_chain $root $folder $header $netlist $mode $vdd $vddd} chain]} {
+    fail $chain
 }
+puts [join [dict get $chain report] \n]
+puts [format "chain_cpu_s       = %.1f" [dict get $chain cpu_s]]

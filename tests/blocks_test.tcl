@@ -1,0 +1,64 @@
+# ============================================================================
+# blocks_test.tcl -- digest and store of the shared block figures
+# ============================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts chain.tcl]
+source [file join $root scripts spice.tcl]
+source [file join $root scripts converter.tcl]
+source [file join $root tests lib check.tcl]
+
+set cases [file join $root tests cases blocks]
+set header [file join $cases header.spice]
+
+# Digest
+set dc     [converter::digest $root $header [file join $cases cells_dc.spice] fast 1.2 1.2]
+set model  [converter::digest $root $header [file join $cases cells_model.spice] fast 1.2 1.2]
+set slow   [converter::digest $root $header [file join $cases cells_dc.spice] slow 1.2 1.2]
+set supply [converter::digest $root $header [file join $cases cells_dc.spice] fast 1.08 1.08]
+set cells  [converter::digest $root $header [file join $cases cells_changed.spice] fast 1.2 1.2]
+check digest_form        {[regexp {^[0-9a-f]{40}$} $dc]}
+check digest_bench_name  {$dc eq $model}
+check digest_mode        {$dc ne $slow}
+check digest_supply      {$dc ne $supply}
+check digest_cells       {$dc ne $cells}
+fails_with digest_missing {cannot read*} {
+    converter::digest $root $header [file join $cases no_such.spice] fast 1.2 1.2
+}
+
+# Store: a kept file is read back, a garbled one stops the bench
+set scratch [file join $root build tests blocks]
+file delete -force $scratch
+file mkdir [file join $scratch build blocks]
+file copy [file join $root scripts] [file join $root spice] [file join $root rtl] $scratch
+file mkdir [file join $scratch bench]
+foreach deck {strongarm.sp sha.sp} {
+    file copy [file join $root bench $deck] [file join $scratch bench]
+}
+set store [file join $scratch build blocks [converter::digest $scratch $header \
+        [file join $cases cells_dc.spice] fast 1.2 1.2].txt]
+set channel [open $store w]
+puts $channel [dict create parameters {g1 1.84 g2 1.83} report {{chain_g1 = 1.84}}]
+close $channel
+set kept [converter::block_parameters $scratch $scratch $header [file join $cases cells_dc.spice] fast 1.2 1.2]
+check store_read         {[dict get $kept g1] == 1.84 && [dict get $kept g2] == 1.83}
+
+set channel [open $store w]
+puts $channel "g1 1.84 g2"
+close $channel
+fails_with store_garbled {garbled block figures*} {
+    converter::block_parameters $scratch $scratch $header [file join $cases cells_dc.spice] fast 1.2 1.2
+}
+
+# Store: the first run's figures are kept, without its CPU time
+file delete $store
+proc converter::run_blocks {args} {
+    return [dict create parameters {g1 1.85 g2 1.86} report {{chain_g1 = 1.85}} cpu_s 12.5]
+}
+set first [converter::block_parameters $scratch $scratch $header [file join $cases cells_dc.spice] fast 1.2 1.2]
+set kept [converter::read_file $store]
+check store_written      {[dict get $first g1] == 1.85 && [dict get $kept parameters g2] == 1.86}
+check store_no_cpu       {![dict exists $kept cpu_s]}
+check store_no_partial   {[llength [glob -nocomplain -directory [file dirname $store] *.txt.*]] == 0}
+file delete -force $scratch

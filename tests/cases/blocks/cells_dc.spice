@@ -1,0 +1,4 @@
+* The cells of bench dc_fast
+.subckt unit a b
+r1 a b 1k
+.ends

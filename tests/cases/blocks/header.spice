@@ -1,0 +1,2 @@
+* tt_1p20V_27C
+.temp 27
