@@ -57,7 +57,30 @@ proc converter::digest {root header netlist mode vdd vddd} {
 
 proc converter::block_parameters {root folder header netlist mode vdd vddd} {
     set store [file join $root build blocks [converter::digest $root $header $netlist $mode $vdd $vddd].txt]
+    set lock $store.lock
+    file mkdir [file dirname $store]
+
+    # The bench that takes the lock runs the blocks; another waits for it,
+    # or takes over a lock whose process has gone.
+    set holding 0
+    while {![file exists $store]} {
+        if {![catch {open $lock {WRONLY CREAT EXCL}} channel]} {
+            puts $channel [pid]
+            close $channel
+            set holding 1
+            break
+        }
+        if {[converter::lock_dead $lock]} {
+            file delete $lock
+            continue
+        }
+        after 5000
+    }
+
     if {[file exists $store]} {
+        if {$holding} {
+            file delete $lock
+        }
         set kept [converter::read_file $store]
         if {[catch {dict get $kept parameters} parameters] || [catch {dict get $kept report} report]} {
             error "garbled block figures in $store"
@@ -66,20 +89,35 @@ proc converter::block_parameters {root folder header netlist mode vdd vddd} {
         puts "blocks_kept       = 1"
         return $parameters
     }
-    set kept [converter::run_blocks $root $folder $header $netlist $mode $vdd $vddd]
 
-    # a bench running beside this one may write the same file
-    file mkdir [file dirname $store]
-    set partial $store.[pid]
-    set channel [open $partial w]
-    puts $channel [dict remove $kept cpu_s]
-    close $channel
-    file rename -force $partial $store
+    try {
+        set kept [converter::run_blocks $root $folder $header $netlist $mode $vdd $vddd]
+        set partial $store.[pid]
+        set channel [open $partial w]
+        puts $channel [dict remove $kept cpu_s]
+        close $channel
+        file rename -force $partial $store
+    } finally {
+        file delete $lock
+    }
 
     puts [join [dict get $kept report] \n]
     puts [format "chain_cpu_s       = %.1f" [dict get $kept cpu_s]]
     puts "blocks_kept       = 0"
     return [dict get $kept parameters]
+}
+
+# A lock is dead when the process that wrote it no longer runs. One just
+# created may not hold its number yet, and counts as alive.
+proc converter::lock_dead {lock} {
+    if {[catch {converter::read_file $lock} text]} {
+        return 0
+    }
+    set holder [string trim $text]
+    if {![string is integer -strict $holder]} {
+        return 0
+    }
+    return [expr {![file isdirectory /proc/$holder]}]
 }
 
 proc converter::run_blocks {root folder header netlist mode vdd vddd} {

@@ -61,4 +61,30 @@ set kept [converter::read_file $store]
 check store_written      {[dict get $first g1] == 1.85 && [dict get $kept parameters g2] == 1.86}
 check store_no_cpu       {![dict exists $kept cpu_s]}
 check store_no_partial   {[llength [glob -nocomplain -directory [file dirname $store] *.txt.*]] == 0}
+
+# Locks: a dead holder's lock is taken over, a live holder's store is read
+file delete $store
+set channel [open $store.lock w]
+puts $channel 999999999
+close $channel
+set taken [converter::block_parameters $scratch $scratch $header [file join $cases cells_dc.spice] fast 1.2 1.2]
+check lock_dead_taken    {[dict get $taken g1] == 1.85 && ![file exists $store.lock]}
+
+set channel [open $store.lock w]
+puts $channel [pid]
+close $channel
+check lock_own_alive     {![converter::lock_dead $store.lock]}
+set read [converter::block_parameters $scratch $scratch $header [file join $cases cells_dc.spice] fast 1.2 1.2]
+check lock_store_read    {[dict get $read g2] == 1.86}
+file delete $store.lock
+
+# A failed run leaves no lock behind
+file delete $store
+proc converter::run_blocks {args} {
+    error "block run failed"
+}
+fails_with lock_failed_run {block run failed} {
+    converter::block_parameters $scratch $scratch $header [file join $cases cells_dc.spice] fast 1.2 1.2
+}
+check lock_released      {![file exists $store.lock] && ![file exists $store]}
 file delete -force $scratch
