@@ -11,7 +11,7 @@ CORNER    ?= tt_1p20V_27C
 
 STUDIES   := bench/studies.toml
 
-.PHONY: all netlists rtl test converter signoff setting-study resamp clean
+.PHONY: all netlists rtl test converter signoff setting-study resamp gain-sweep clean
 
 all: netlists rtl
 
@@ -61,6 +61,9 @@ setting-study: all
 resamp: all
 	signoff sim $(STUDIES) resamp_fast --corner $(CORNER)
 	signoff sim $(STUDIES) resamp_slow --corner $(CORNER)
+
+gain-sweep: all
+	tclsh scripts/gain_sweep.tcl
 
 clean:
 	rm -rf build/netlist build/rtl build/signoff build/model

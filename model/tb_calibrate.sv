@@ -25,6 +25,12 @@ module tb_calibrate;
     string  code_file;
     int     codes[MAX_CODES];
     int     code_count;
+    int     ramp_samples;
+    int     sine_samples;
+    int     sine_cycles;
+    real    ramp_low, ramp_high;
+    real    sine_amplitude;
+    string  ramp_file, sine_file, uncal_file;
 
     initial begin
         samples     = 40000;
@@ -42,6 +48,23 @@ module tb_calibrate;
         void'($value$plusargs("dither_rms=%f", dither_rms));
         half_period = slow_mode ? 50.0 : 12.5;
         void'($value$plusargs("half_period=%f", half_period));
+
+        ramp_samples   = 0;
+        sine_samples   = 0;
+        sine_cycles    = 0;
+        ramp_low       = -0.42;
+        ramp_high      = 0.42;
+        sine_amplitude = 0.38;
+        ramp_file      = "";
+        sine_file      = "";
+        uncal_file     = "";
+        void'($value$plusargs("ramp_samples=%d", ramp_samples));
+        void'($value$plusargs("sine_samples=%d", sine_samples));
+        void'($value$plusargs("sine_cycles=%d", sine_cycles));
+        void'($value$plusargs("sine_amplitude=%f", sine_amplitude));
+        void'($value$plusargs("ramp_file=%s", ramp_file));
+        void'($value$plusargs("sine_file=%s", sine_file));
+        void'($value$plusargs("uncal_file=%s", uncal_file));
     end
 
     // ------------------------------------------------------------------------
@@ -112,8 +135,14 @@ module tb_calibrate;
     int  valid_count;
     real code_sum;
     int  code_min, code_max;
+    int  recording;
+    int  hits[256];
+    int  record_fd;
 
-    initial valid_count = 0;
+    initial begin
+        valid_count = 0;
+        recording   = 0;
+    end
 
     always @(negedge clk)
         if (dvalid) begin
@@ -121,6 +150,8 @@ module tb_calibrate;
             code_sum += dout;
             if (dout < code_min) code_min = dout;
             if (dout > code_max) code_max = dout;
+            if (recording == 1) hits[dout]++;
+            if (recording == 2) $fdisplay(record_fd, "%0d", dout);
         end
 
     task automatic wait_samples(input int n);
@@ -138,6 +169,79 @@ module tb_calibrate;
         wait_samples(repeats);
         result = int'($floor(code_sum / repeats + 0.5));
     endtask
+
+    // ------------------------------------------------------------------------
+    // Ramp and sine records
+    // ------------------------------------------------------------------------
+    // Each stimulus steps once per sample, on the rising edge in which TRACK
+    // is high, so the SHA takes value n of the record at sample n. The ramp
+    // runs past both ends of the range, and the codes of the held ends are
+    // counted too, in codes 0 and 255. Codes reach DVALID two samples late,
+    // so the record opens after a lead of held input and closes after a
+    // tail.
+
+    localparam int STIMULUS_HELD  = 0;
+    localparam int STIMULUS_SLOW  = 1;
+    localparam int STIMULUS_RAMP  = 2;
+    localparam int STIMULUS_SINE  = 3;
+
+    int stimulus;
+    int sample_index;
+
+    initial stimulus = STIMULUS_HELD;
+
+    task automatic open_record(input string path);
+        record_fd = $fopen(path, "w");
+        if (record_fd == 0) begin
+            $display("error: cannot write %s", path);
+            $finish;
+        end
+    endtask
+
+    task automatic ramp_record(input string path);
+        open_record(path);
+        foreach (hits[i]) hits[i] = 0;
+        @(posedge clk) vin = ramp_low;
+        wait_samples(settle);
+        sample_index = 0;
+        stimulus     = STIMULUS_RAMP;
+        wait_samples(2);
+        recording = 1;
+        wait_samples(ramp_samples + settle);
+        recording = 0;
+        stimulus  = STIMULUS_HELD;
+        foreach (hits[i]) $fdisplay(record_fd, "%0d", hits[i]);
+        $fclose(record_fd);
+    endtask
+
+    task automatic sine_record(input string path);
+        open_record(path);
+        sample_index = 0;
+        stimulus     = STIMULUS_SINE;
+        wait_samples(settle);
+        recording = 2;
+        wait_samples(sine_samples);
+        recording = 0;
+        stimulus  = STIMULUS_HELD;
+        $fclose(record_fd);
+    endtask
+
+    always @(posedge clk)
+        if (track) begin
+            case (stimulus)
+                STIMULUS_SLOW:
+                    if (!g_load)
+                        vin = 0.39 * $sin(2.0 * 3.14159265358979 * $realtime / 7919.0);
+                STIMULUS_RAMP:
+                    vin = ramp_low + (ramp_high - ramp_low)
+                          * (sample_index < ramp_samples ? sample_index : ramp_samples) / ramp_samples;
+                STIMULUS_SINE:
+                    vin = sine_amplitude * $sin(2.0 * 3.14159265358979 * sine_cycles
+                                                * (sample_index % sine_samples) / sine_samples);
+                default: ;
+            endcase
+            sample_index++;
+        end
 
     // ------------------------------------------------------------------------
     // DC list
@@ -200,6 +304,7 @@ module tb_calibrate;
         end
 
         // calibration, with a slow full-scale sine on the input
+        stimulus   = STIMULUS_SLOW;
         q_sum      = 0.0;
         mean_count = 0;
         for (int n = 0; n * TRACE < samples; n++) begin
@@ -212,8 +317,9 @@ module tb_calibrate;
             if ((n + 1) % (1000 / TRACE) == 0)
                 $display("after %0d samples q = %.6f", (n + 1) * TRACE, q_trace[n]);
         end
-        q_final = g_out / 65536.0;
-        q_mean  = q_sum / mean_count;
+        stimulus = STIMULUS_HELD;
+        q_final  = g_out / 65536.0;
+        q_mean   = q_sum / mean_count;
 
         last_out = 0;
         for (int n = 0; n * TRACE < samples; n++)
@@ -225,6 +331,8 @@ module tb_calibrate;
         $display("g = %.6f", 1.0 / q_final);
         $display("q_mean = %.6f", q_mean);
         $display("settle_samples = %0d", last_out);
+        if (samples >= 10000)
+            $display("q_10000 = %.6f", q_trace[10000 / TRACE - 1]);
 
         // calibrated codes
         for (int i = 0; i < code_count; i++) begin
@@ -232,22 +340,23 @@ module tb_calibrate;
             $display("code_%0d = %0d", codes[i], result);
         end
 
-        // uncalibrated codes, q held at Cf/Cs
+        if (ramp_samples > 0 && ramp_file != "") ramp_record(ramp_file);
+        if (sine_samples > 0 && sine_file != "") sine_record(sine_file);
+
+        // Uncalibrated codes. G_LOAD stays high, so q stays at Cf/Cs and the
+        // engine's own calibration slots cannot move it.
         g_in   = 16'(Q_UNCAL);
         g_load = 1'b1;
-        repeat (4) @(negedge clk);
+        wait_samples(settle);
         for (int i = 0; i < code_count; i++) begin
             convert(codes[i], result);
             $display("uncal_%0d = %0d", codes[i], result);
         end
+        if (ramp_samples > 0 && uncal_file != "") ramp_record(uncal_file);
+        g_load = 1'b0;
 
         $display("run = complete");
         $finish;
     end
-
-    // input during calibration
-    always @(posedge clk)
-        if (track && !g_load && valid_count < samples)
-            vin = 0.39 * $sin(2.0 * 3.14159265358979 * $realtime / 7919.0);
 
 endmodule

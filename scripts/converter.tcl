@@ -29,6 +29,33 @@ proc converter::read_file {path} {
 }
 
 # ----------------------------------------------------------------------------
+# Command bench start
+# ----------------------------------------------------------------------------
+# Every bench that feeds the model reads the corner from signoff, runs the
+# block benches and prints their figures before anything else.
+
+proc converter::environment {} {
+    set settings [dict create]
+    foreach {name variable} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST folder SIGNOFF_DIR
+            vdd SIGNOFF_VDD vddd SIGNOFF_VDDD} {
+        dict set settings $name [spice::setting $variable]
+    }
+    return $settings
+}
+
+proc converter::start_bench {root mode} {
+    set settings [converter::environment]
+    dict with settings {
+        set parameters [converter::block_parameters $root $folder $header $netlist $mode $vdd $vddd]
+    }
+    dict for {name value} $parameters {
+        puts [format "%-12s = %.6g" $name $value]
+    }
+    dict set settings parameters $parameters
+    return $settings
+}
+
+# ----------------------------------------------------------------------------
 # Block benches
 # ----------------------------------------------------------------------------
 # The residue amplifier, comparator and SHA decks run in parallel at the
@@ -152,18 +179,23 @@ proc converter::localised {root text} {
 # Model and engine
 # ----------------------------------------------------------------------------
 
-proc converter::model_codes {root folder mode parameters inputs} {
-    set codes {}
-    foreach volts $inputs {
-        lappend codes [measure::ideal_code $volts]
-    }
-    set options [list -mode $mode -build [file join $folder model] -codes $codes]
+proc converter::model_run {root folder mode parameters options} {
+    set options [list -mode $mode -build [file join $folder model] {*}$options]
     dict for {name value} $parameters {
         lappend options -$name $value
     }
     if {[catch {exec tclsh [file join $root scripts model_run.tcl] {*}$options 2>@1} output]} {
         error "model run failed: $output"
     }
+    return $output
+}
+
+proc converter::model_codes {root folder mode parameters inputs} {
+    set codes {}
+    foreach volts $inputs {
+        lappend codes [measure::ideal_code $volts]
+    }
+    set output [converter::model_run $root $folder $mode $parameters [list -codes $codes]]
     set names [list q q_code]
     foreach code $codes {
         lappend names code_$code uncal_$code

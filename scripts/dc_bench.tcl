@@ -21,27 +21,16 @@ if {[llength $argv] != 1 || $mode ni {fast slow}} {
     fail "usage: tclsh scripts/dc_bench.tcl fast|slow"
 }
 
-if {[catch {
-    set header  [spice::setting SIGNOFF_HEADER]
-    set netlist [spice::setting SIGNOFF_NETLIST]
-    set folder  [spice::setting SIGNOFF_DIR]
-    set vdd     [spice::setting SIGNOFF_VDD]
-    set vddd    [spice::setting SIGNOFF_VDDD]
-} message]} {
-    fail $message
-}
 set started [clock milliseconds]
 
 # ----------------------------------------------------------------------------
 # Block benches for the model's parameters
 # ----------------------------------------------------------------------------
 
-if {[catch {converter::block_parameters $root $folder $header $netlist $mode $vdd $vddd} parameters]} {
-    fail $parameters
+if {[catch {converter::start_bench $root $mode} bench]} {
+    fail $bench
 }
-dict for {name value} $parameters {
-    puts [format "%-12s = %.6g" $name $value]
-}
+dict with bench {}
 
 # ----------------------------------------------------------------------------
 # Model and engine until q converges, then the DC codes

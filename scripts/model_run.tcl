@@ -2,6 +2,8 @@
 # model_run.tcl -- calibrates the engine on the core model
 # ============================================================================
 
+source [file join [file dirname [file normalize [info script]]] linearity.tcl]
+
 namespace eval model_run {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable build build/model
@@ -25,7 +27,8 @@ proc model_run::usage {} {
     variable parameters
     set names [join [lmap name $parameters {string cat "-$name V"}] " "]
     return "usage: tclsh scripts/model_run.tcl -mode fast|slow ?$names?\
-            ?-samples N? ?-seed N? ?-pairs 0|1? ?-codes {C ...}? ?-build DIR? ?-parse LOG?"
+            ?-samples N? ?-seed N? ?-pairs 0|1? ?-codes {C ...}? ?-build DIR? ?-parse LOG?\
+            ?-ramp N? ?-sine N -cycles N?"
 }
 
 proc model_run::options {argv} {
@@ -33,7 +36,8 @@ proc model_run::options {argv} {
     variable default_codes
     variable build
     set settings [dict create mode "" samples 40000 seed 12345 pairs 0 \
-            codes $default_codes build $build parse "" values [dict create]]
+            codes $default_codes build $build parse "" values [dict create] \
+            ramp 0 sine 0 cycles 0]
     if {[llength $argv] % 2} {
         fail "options come in pairs\n[usage]"
     }
@@ -47,7 +51,7 @@ proc model_run::options {argv} {
                 fail "-$name needs a number, got '$value'"
             }
             dict set settings values $name $value
-        } elseif {$name in {samples seed pairs}} {
+        } elseif {$name in {samples seed pairs ramp sine cycles}} {
             if {![string is integer -strict $value] || $value < 0} {
                 fail "-$name needs a whole number, got '$value'"
             }
@@ -70,6 +74,9 @@ proc model_run::options {argv} {
     }
     if {[dict get $settings parse] eq "" && [dict get $settings mode] ni {fast slow}} {
         fail "-mode must be fast or slow\n[usage]"
+    }
+    if {[dict get $settings sine] && [dict get $settings cycles] == 0} {
+        fail "-sine needs -cycles"
     }
     return $settings
 }
@@ -101,6 +108,20 @@ proc model_run::execute {settings} {
             +code_file=$code_file]
     dict for {name value} [dict get $settings values] {
         lappend plusargs +${name}_$mode=$value
+    }
+
+    # records for the linearity figures, removed first so that a run that
+    # stops early leaves none behind
+    foreach {name file} {ramp ramp_file sine sine_file uncal uncal_file} {
+        file delete [file join $folder $name.txt]
+    }
+    if {[dict get $settings ramp]} {
+        lappend plusargs +ramp_samples=[dict get $settings ramp] \
+                +ramp_file=[file join $folder ramp.txt] +uncal_file=[file join $folder uncal.txt]
+    }
+    if {[dict get $settings sine]} {
+        lappend plusargs +sine_samples=[dict get $settings sine] +sine_cycles=[dict get $settings cycles] \
+                +sine_file=[file join $folder sine.txt]
     }
 
     set log [file join $folder model_run.log]
@@ -165,6 +186,61 @@ proc model_run::results {log codes} {
             lappend figures $name $value
         }
     }
+    if {[dict exists $found q_10000]} {
+        set value [dict get $found q_10000]
+        if {![string is double -strict $value] || $value <= 0.0 || $value >= 1.0} {
+            fail "'q_10000' is not a q in $log: '$value'"
+        }
+        lappend figures q_10000 $value
+        lappend figures g_error_pct [expr {100.0 * abs($q / $value - 1.0)}]
+    }
+    return $figures
+}
+
+# ----------------------------------------------------------------------------
+# Linearity figures
+# ----------------------------------------------------------------------------
+# The records lie beside the log: ramp.txt and uncal.txt hold the hits of
+# codes 0 to 255, sine.txt one code a sample.
+
+proc model_run::read_record {path} {
+    if {![file readable $path]} {
+        fail "no record $path"
+    }
+    set channel [open $path]
+    set values [split [string trim [read $channel]] \n]
+    close $channel
+    return $values
+}
+
+proc model_run::linearity {folder settings} {
+    set figures {}
+    if {[dict get $settings ramp]} {
+        foreach {name prefix} {ramp "" uncal uncal_} {
+            set path [file join $folder $name.txt]
+            if {[catch {linearity::histogram [read_record $path]} result]} {
+                fail "$path: $result"
+            }
+            lappend figures inl_${prefix}lsb [dict get $result inl_lsb] \
+                    dnl_${prefix}lsb [dict get $result dnl_lsb]
+        }
+    }
+    if {[dict get $settings sine]} {
+        set path [file join $folder sine.txt]
+        set record [read_record $path]
+        if {[llength $record] != [dict get $settings sine]} {
+            fail "$path holds [llength $record] codes, expected [dict get $settings sine]"
+        }
+        foreach code $record {
+            if {![string is integer -strict $code] || $code < 0 || $code > 255} {
+                fail "$path: not a code: '$code'"
+            }
+        }
+        if {[catch {linearity::spectrum $record [dict get $settings cycles]} result]} {
+            fail "$path: $result"
+        }
+        lappend figures sndr_db [dict get $result sndr_db] sfdr_db [dict get $result sfdr_db]
+    }
     return $figures
 }
 
@@ -180,4 +256,7 @@ if {[dict get $settings parse] ne ""} {
 }
 foreach {name value} [model_run::results $log [dict get $settings codes]] {
     puts "$name = $value"
+}
+foreach {name value} [model_run::linearity [file dirname $log] $settings] {
+    puts [format "%s = %.4f" $name $value]
 }
