@@ -32,8 +32,10 @@ of the first cut and of the revised plan in section 3.
      - Residue chain inside dc_fast and dc_slow at every corner, schematic:
        g from 1.852 to 1.860 in fast mode and 1.854 to 1.868 in slow mode,
        over the budget's top at ss in slow mode (see R10). The first cut's
-       block bench had given g1 = 1.782 in fast mode at tt. Model runs with
-       g forced to 1.72 to 1.86 not built yet.
+       block bench had given g1 = 1.782 in fast mode at tt. ``make
+       gain-sweep`` on the model with g forced to 1.72, 1.76, 1.80, 1.82 and
+       1.86: calibrated DNL 0.73, 0.70, 0.51, 0.47 and 0.45 LSB
+       (doc/model.rst).
    * - R2
      - Engine controls race the phases that gate them, so a select can open
        or close while a capacitor still samples.
@@ -92,7 +94,9 @@ of the first cut and of the revised plan in section 3.
        switches on RA2's input node, budget 0.4 % (3 sigma).
      - Residue amplifier block bench at tt_1p20V_27C without mismatch: split
        of 0.65 % in fast mode (missed, budget 0.4 %) and 0.44 % in slow mode.
-       Not run with mismatch yet.
+       Not run with mismatch yet. ``make gain-sweep`` on the model with a
+       0.4 % gain split at g = 1.84: INL 0.42 and 0.51 LSB, DNL 0.32 and
+       0.50 LSB for either sign (doc/model.rst).
    * - R8
      - A mode change corrupts the other mode's q while the bias settles.
      - medium
@@ -169,8 +173,9 @@ exists.
        runs without mismatch.
      - medium
      - The model benches take their parameters from block runs with
-       fixed-seed mismatch (model benches not built yet).
-     - Not built yet: the model benches are pending.
+       fixed-seed mismatch.
+     - model_fast and model_slow are built, but still take their parameters
+       from block runs without mismatch (pending, model_full).
    * - C6
      - After a speed change, wrong codes are output with DVALID while bias
        and clock do not match.
@@ -269,7 +274,10 @@ version, as the README's results section describes.
        chain.
      - Residue chain without mismatch: reference-gain split 0.04 % at tt,
        0.08 % at ss and 0.02 % at ff in fast mode, gain split at most
-       0.11 %. Not run with mismatch yet (mismatch_blocks pending).
+       0.11 %. Not run with mismatch yet (mismatch_blocks pending). ``make
+       gain-sweep`` on the model with a 0.3 % reference-gain split at
+       g = 1.84: INL 0.49 and 0.58 LSB, DNL 0.36 and 0.48 LSB for either
+       sign (doc/model.rst).
    * - R16
      - The common-mode phase margin rows inject at the op-amp outputs, so
        the CMFB loop stays closed and the figure is the outer loop through

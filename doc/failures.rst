@@ -240,3 +240,14 @@ from schematic simulations with ``signoff sim`` at the corner named.
    than the capacitor ratios explain and was not traced. First attempt on
    this op-amp.
 
+4. Model
+--------
+
+4.1 Gain sweep stopped on the uncalibrated ramp at g = 1.72
+   The first ``make gain-sweep`` stopped at its first case because the ramp
+   with q held at 16/30 never reached code 0. The ramp ran from -0.42 V to
+   +0.42 V, and with q 8 % under 1/g the uncalibrated transfer is
+   compressed, so it spanned only codes 3 to 253. The histogram then has no
+   open end bin and the measurement refuses it. The ramp now runs from
+   -0.45 V to +0.45 V, 14 LSB past each end, which the model allows because
+   it does not clip.

@@ -52,8 +52,8 @@ module tb_calibrate;
         ramp_samples   = 0;
         sine_samples   = 0;
         sine_cycles    = 0;
-        ramp_low       = -0.42;
-        ramp_high      = 0.42;
+        ramp_low       = -0.45;
+        ramp_high      = 0.45;
         sine_amplitude = 0.38;
         ramp_file      = "";
         sine_file      = "";
@@ -175,10 +175,10 @@ module tb_calibrate;
     // ------------------------------------------------------------------------
     // Each stimulus steps once per sample, on the rising edge in which TRACK
     // is high, so the SHA takes value n of the record at sample n. The ramp
-    // runs past both ends of the range, and the codes of the held ends are
-    // counted too, in codes 0 and 255. Codes reach DVALID two samples late,
-    // so the record opens after a lead of held input and closes after a
-    // tail.
+    // runs 14 LSB past both ends of the range, so that an uncalibrated
+    // transfer, which spans fewer codes, still reaches codes 0 and 255. The
+    // model does not clip. Codes reach DVALID two samples late, so the
+    // record opens after a lead of held input and closes after a tail.
 
     localparam int STIMULUS_HELD  = 0;
     localparam int STIMULUS_SLOW  = 1;

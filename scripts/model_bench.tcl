@@ -25,8 +25,8 @@ if {[llength $argv] != 1 || $mode ni {fast slow}} {
 # Records
 # ----------------------------------------------------------------------------
 # 1781 cycles in 4096 samples puts the input at 2.899 MHz in fast mode
-# (6.67 MS/s) and a quarter of that in slow mode. The ramp gives about 240
-# hits a code.
+# (6.67 MS/s) and a quarter of that in slow mode. The ramp spans 0.9 V, past
+# both ends of the range, with about 230 hits a code.
 
 set calibration 40000
 set ramp        65536
