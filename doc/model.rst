@@ -1,0 +1,324 @@
+.. ===========================================================================
+.. model.rst -- core model, its linearity benches and the gain sweep
+.. ===========================================================================
+
+Model of the analog core
+========================
+
+1. Model
+--------
+
+The real-number model (model/core_model.sv) replaces the SHA, the two
+residue amplifiers and their comparators, and drives the calibration engine
+RTL (rtl/amendgain_engine.sv) in Icarus. Each amplifier follows
+g (v + c v^3) - d r Vr + offset, and each comparator decides against its own
+threshold. The model benches model_fast and model_slow take the parameters
+in the following table from the same block benches as dc_fast and dc_slow,
+run through ``converter::block_parameters`` at the bench's own corner and
+mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Parameter
+     - Meaning
+     - Source
+   * - g1, g2
+     - Effective gain of RA1 and RA2
+     - Straight-line fit of the residue chain on transistors
+   * - r1, r2
+     - Reference gain of RA1 and RA2
+     - Same fit
+   * - off1, off2
+     - Output offset of RA1 and RA2
+     - Same fit
+   * - vos1, vos2
+     - Comparator threshold (both take the one figure)
+     - StrongARM bench, offset_lo_mv
+   * - sha_gain, sha_offset
+     - SHA gain and offset
+     - SHA bench, gain_error_pct and offset_mv
+   * - cubic1, cubic2, noise
+     - Third-order term and input-referred noise
+     - Not taken, left at zero (section 6)
+
+2. Records
+----------
+
+The testbench (model/tb_calibrate.sv) runs the records below in one run,
+in this order. Every input steps once a sample, on the rising edge where
+TRACK is high, and the calibration slots keep running throughout. For the
+last two records G_LOAD stays high, which holds q at Cf/Cs = 16/30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Record
+     - Samples
+     - Input
+   * - Calibration
+     - 40,000
+     - Sine of 0.39 V with a period of 7919 ns
+   * - Ramp, calibrated
+     - 65,536
+     - -0.45 V to +0.45 V, about 230 hits a code
+   * - Sine, calibrated
+     - 4,096
+     - 0.38 V amplitude, 1781 cycles in the record (2.899 MHz in fast mode,
+       0.725 MHz in slow mode)
+   * - Ramp, q held at 16/30
+     - 65,536
+     - As the calibrated ramp
+
+The ramp runs 14 LSB past both ends of the range, so that an uncalibrated
+transfer, which spans fewer codes, still reaches codes 0 and 255. The model
+does not clip.
+
+3. Figures
+----------
+
+scripts/model_run.tcl reads the records and computes the figures with
+scripts/linearity.tcl. DNL of a code is its hit count over the mean count of
+codes 1 to 254, less one. INL of a code is the sum of DNL up to it, which is
+the error of its upper transition from the line through the first and last
+transitions. inl_lsb and dnl_lsb are the largest magnitudes over codes 1 to
+254. SNDR and SFDR come from a DFT of the coherent record without a window,
+over bins 1 to N/2. g_error_pct is the distance of g after 10,000 samples
+from g at the end of calibration.
+
+4. Results of the model benches
+-------------------------------
+
+The figures below come from the model, with parameters from the schematic's
+block benches, by one run of ``signoff sim signoff/amendgain_adc.toml
+model_fast --corner tt_1p20V_27C`` and one of model_slow on a loaded 8-core
+machine. The other corners were not run as benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Limit
+     - model_fast, tt
+     - model_slow, tt
+   * - g after calibration
+     -
+     - 1.8598
+     - 1.8622
+   * - inl_lsb
+     - 0.75 LSB
+     - 0.368
+     - 0.452
+   * - dnl_lsb
+     - 0.75 LSB
+     - 0.447
+     - 0.451
+   * - sndr_db
+     - 44 dB (fast)
+     - 48.67
+     - 48.55
+   * - sfdr_db
+     - 60 dB (fast, stretch)
+     - 65.53
+     - 65.70
+   * - g_error_pct
+     - 0.1 % (fast, stretch)
+     - 0.020
+     - 0.017
+   * - inl_uncal_lsb, q at 16/30
+     - printed only
+     - 1.041
+     - 0.918
+   * - dnl_uncal_lsb, q at 16/30
+     - printed only
+     - 1.000
+     - 0.957
+   * - Model run (wall)
+     -
+     - 101 s
+     - 84 s
+   * - Whole bench (wall)
+     -
+     - 1170 s
+     - 1368 s
+
+The residue chain took 1062 s of ngspice CPU time in model_fast and 1269 s
+in model_slow, most of each bench. In slow mode the sine is at 0.725 MHz. Without noise in the model the SNDR is set by quantisation
+and the residual code errors.
+
+The model part alone was also run at the gains and reference-gain splits
+that the dc runs' residue chain gave at ss_1p08V_m40C and ff_1p32V_85C
+(README, section 2), with r/g = 0.5 on average and every offset at zero,
+for example ``tclsh scripts/model_run.tcl -mode fast -g1 1.8587 -g2 1.8566
+-r1 0.928974 -r2 0.928676 -ramp 65536 -sine 4096 -cycles 1781``. The
+following table gives its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 12 12 12 12 12 12
+
+   * - Case
+     - g1
+     - g2
+     - Split of r/g (%)
+     - inl_lsb
+     - dnl_lsb
+     - sndr_db
+     - inl_uncal_lsb
+   * - ss, fast
+     - 1.8587
+     - 1.8566
+     - -0.081
+     - 0.267
+     - 0.438
+     - 48.53
+     - 1.156
+   * - ff, fast
+     - 1.8524
+     - 1.8542
+     - 0.023
+     - 0.444
+     - 0.454
+     - 48.33
+     - 1.371
+   * - ss, slow
+     - 1.8677
+     - 1.8672
+     - -0.049
+     - 0.293
+     - 0.327
+     - 48.52
+     - 0.683
+   * - ff, slow
+     - 1.8539
+     - 1.8559
+     - 0.036
+     - 0.361
+     - 0.448
+     - 48.48
+     - 1.292
+
+5. Gain sweep
+-------------
+
+``make gain-sweep`` (scripts/gain_sweep.tcl) runs the model in fast mode
+with both amplifiers forced to one g and r = g/2, every other part ideal,
+then with a gain split of 0.4 % and a reference-gain split of 0.3 % at
+g = 1.84, each shared evenly between RA1 and RA2 with either sign. Each case
+calibrates, then runs both ramps. The table below is the output of one run
+of ``make gain-sweep``, from the model. g_final is the engine's converged
+estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 10 10 10 10 10 10
+
+   * - Case
+     - g1
+     - g2
+     - r1/g1
+     - r2/g2
+     - g_final
+     - inl_lsb
+     - dnl_lsb
+     - inl_uncal_lsb
+   * - g = 1.72
+     - 1.7200
+     - 1.7200
+     - 0.50000
+     - 0.50000
+     - 1.7200
+     - 0.887
+     - 0.728
+     - 8.000
+   * - g = 1.76
+     - 1.7600
+     - 1.7600
+     - 0.50000
+     - 0.50000
+     - 1.7598
+     - 0.633
+     - 0.698
+     - 5.865
+   * - g = 1.80
+     - 1.8000
+     - 1.8000
+     - 0.50000
+     - 0.50000
+     - 1.7999
+     - 0.535
+     - 0.511
+     - 4.061
+   * - g = 1.82
+     - 1.8200
+     - 1.8200
+     - 0.50000
+     - 0.50000
+     - 1.8198
+     - 0.461
+     - 0.468
+     - 3.038
+   * - g = 1.86
+     - 1.8600
+     - 1.8600
+     - 0.50000
+     - 0.50000
+     - 1.8599
+     - 0.374
+     - 0.448
+     - 1.032
+   * - Gain split +0.4 %
+     - 1.8437
+     - 1.8363
+     - 0.50000
+     - 0.50000
+     - 1.8415
+     - 0.421
+     - 0.319
+     - 2.029
+   * - Gain split -0.4 %
+     - 1.8363
+     - 1.8437
+     - 0.50000
+     - 0.50000
+     - 1.8383
+     - 0.512
+     - 0.497
+     - 2.169
+   * - Reference split +0.3 %
+     - 1.8400
+     - 1.8400
+     - 0.50075
+     - 0.49925
+     - 1.8423
+     - 0.486
+     - 0.357
+     - 2.037
+   * - Reference split -0.3 %
+     - 1.8400
+     - 1.8400
+     - 0.49925
+     - 0.50075
+     - 1.8374
+     - 0.576
+     - 0.476
+     - 2.213
+
+The calibrated DNL falls from 0.73 LSB at g = 1.72 to 0.51 LSB at 1.80 and
+0.47 LSB at 1.82, and only the INL at g = 1.72 (0.89 LSB) exceeds 0.75 LSB.
+Each split gives a different INL for either sign (0.42 and 0.51 LSB for the
+gain split, 0.49 and 0.58 LSB for the reference-gain split). With q held at
+16/30 every case has missing codes (57 at g = 1.72, one at g = 1.86).
+
+6. What the model leaves out
+----------------------------
+
+The benches leave the model's third-order terms and noise at zero, and the
+model has no SHA tracking distortion. The comparator threshold is the
+nominal StrongARM bench's for both comparators, and every parameter comes
+from runs without mismatch. The SNDR and SFDR above therefore show
+quantisation and the residual code errors only, and the signoff/pending row
+model_full lists what is still to be added.

@@ -27,8 +27,8 @@ peak.
 
 ## 2. Results
 
-The figures below are from the schematics (no layout exists yet and no model
-bench is built). Each comes from `signoff sim CONFIG BENCH --corner NAME` of
+The figures below are from the schematics (no layout exists yet). The model
+benches' figures are in section 6. Each comes from `signoff sim CONFIG BENCH --corner NAME` of
 the sign-off configuration's own bench on a clean clone of this version,
 one run for each bench and corner, on 8 cores. The residue row is given for
 the nominal run (`--samples 0`) and for the first 8 of its 10 mismatch
@@ -137,4 +137,31 @@ The following table lists the folders.
 | `scripts/` | Tcl bench drivers and measurement code |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests, with written inputs in `tests/cases/` |
-| `doc/` | Design review, design failures and the choice of simulator setting |
+| `doc/` | Design review, design failures, the choice of simulator setting and the model |
+
+## 6. Model figures
+
+The model benches model_fast and model_slow take the model's parameters
+from the block benches at their corner, converge the engine on the model and
+measure it (`doc/model.rst`). The figures below come from the model, by one
+run of `signoff sim signoff/amendgain_adc.toml model_fast --corner
+tt_1p20V_27C` and one of model_slow at the same corner. No other corner was
+run as a bench. The model part alone, with the gains and reference-gain
+splits that the dc runs gave at ss_1p08V_m40C and ff_1p32V_85C and zero
+offsets, gives INL at most 0.44 LSB, DNL at most 0.45 LSB and SNDR at least
+48.3 dB in both modes (`doc/model.rst`, section 4).
+
+| Row | Limit | model_fast, tt | model_slow, tt |
+|---|---|---|---|
+| inl_lsb | at most 0.75 LSB | 0.368 | 0.452 |
+| dnl_lsb | at most 0.75 LSB | 0.447 | 0.451 |
+| sndr_db (2.899 MHz fast, 0.725 MHz slow) | at least 44 dB, fast mode | 48.67 | 48.55 |
+| sfdr_db (stretch) | at least 60 dB, fast mode | 65.53 | 65.70 |
+| g_error_pct (stretch) | at most 0.1 %, fast mode | 0.020 | 0.017 |
+| inl_uncal_lsb, q held at 16/30 | printed only | 1.041 | 0.918 |
+
+The model has no noise, no SHA tracking distortion and no parameters from
+mismatch runs yet (`signoff/pending`, model_full), so the SNDR and SFDR show
+quantisation and residual code errors only. `make gain-sweep` runs the model
+with g forced from 1.72 to 1.86 and with the budgets' gain and
+reference-gain splits, outside CI, and `doc/model.rst` records its table.
