@@ -14,7 +14,7 @@ BLOCKS    := bench/blocks.toml
 BENCHES   := ota_dc ota_step strongarm switches sha resamp phasegen ra_loop sha_loop startup
 CROSSINGS := ss_1p08V_m40C ff_1p08V_85C tt_wcs_1p20V_27C tt_bcs_1p20V_27C
 
-.PHONY: all netlists rtl test converter signoff setting-study resamp blocks crossings clean
+.PHONY: all netlists rtl test converter signoff setting-study resamp gain-sweep blocks crossings clean
 
 all: netlists rtl
 
@@ -64,6 +64,9 @@ setting-study: all
 resamp: all
 	signoff sim $(STUDIES) resamp_fast --corner $(CORNER)
 	signoff sim $(STUDIES) resamp_slow --corner $(CORNER)
+
+gain-sweep: all
+	tclsh scripts/gain_sweep.tcl
 
 # Every block bench at CORNER, and at the crossings of the specification's
 # ranges. A bench that misses a row or fails is named at the end, after
