@@ -11,9 +11,13 @@ CORNER    ?= tt_1p20V_27C
 
 STUDIES   := bench/studies.toml
 
-.PHONY: all netlists rtl test converter signoff setting-study resamp clean
+LAYOUTS   := ra_caps
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: netlists rtl
+.PHONY: all netlists rtl test converter signoff setting-study resamp clean
+.PHONY: layout resamp-signoff ra-loop-schematic
+
+all: netlists rtl layout
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -26,6 +30,33 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist --tcl 'set undo_type memory' $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# The LVS view of a leaf drops the estimated wire loads (cparasitic), which
+# the extracted layout replaces.
+build/lvs/%.spice: build/netlist/%.spice
+	@mkdir -p build/lvs
+	grep -v ' cparasitic ' $< > $@
+
+# ----------------------------------------------------------------------------
+# Residue amplifier layout in Magic
+# ----------------------------------------------------------------------------
+
+layout: $(LAYOUTS:%=build/layout/%.mag) $(LAYOUTS:%=build/lvs/%.spice)
+
+build/layout/%.mag: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
+	@grep '^AREA' build/layout/$*.log
+	@test -s $@ || { echo "Magic wrote no layout for $*"; exit 1; }
+
+resamp-signoff: layout
+	signoff run signoff/resamp.toml
+
+# Schematic margins of the residue amplifier loop at every corner
+ra-loop-schematic: layout
+	for corner in tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C; do \
+	    signoff sim signoff/resamp.toml ra_loop --schematic --corner $$corner || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Engine for d_cosim
@@ -63,4 +94,4 @@ resamp: all
 	signoff sim $(STUDIES) resamp_slow --corner $(CORNER)
 
 clean:
-	rm -rf build/netlist build/rtl build/signoff build/model
+	rm -rf build/netlist build/rtl build/signoff build/model build/layout build/lvs
