@@ -12,6 +12,7 @@ CORNER    ?= tt_1p20V_27C
 STUDIES   := bench/studies.toml
 
 LAYOUTS   := ra_caps
+RA_CELLS  := ota ra_caps ra_switches
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists rtl test converter signoff setting-study resamp clean
@@ -41,7 +42,7 @@ build/lvs/%.spice: build/netlist/%.spice
 # Residue amplifier layout in Magic
 # ----------------------------------------------------------------------------
 
-layout: $(LAYOUTS:%=build/layout/%.mag) $(LAYOUTS:%=build/lvs/%.spice)
+layout: $(LAYOUTS:%=build/layout/%.mag) $(RA_CELLS:%=build/lvs/%.spice)
 
 build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout

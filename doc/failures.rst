@@ -240,3 +240,38 @@ from schematic simulations with ``signoff sim`` at the corner named.
    than the capacitor ratios explain and was not traced. First attempt on
    this op-amp.
 
+
+4. Residue amplifier layout
+---------------------------
+
+Figures in this section come from Magic's extraction of ``ra_caps`` by
+``signoff extract signoff/resamp.toml ra_caps`` and from ``signoff run
+signoff/resamp.toml``.
+
+4.1 240 fF between the bottom-plate nets of the first capacitor array
+   The first array took every plate, top and bottom, down to nine Metal3
+   tracks under each row, 0.21 um apart over the whole 98 um width. The
+   extraction gave 240 fF from BRP to BRN and from BRN to OUTP, ten units'
+   worth, and put both summing nodes on long tracks beside other nets. The
+   top plates now reach TopMetal1 lines between the rows, XP and XN in
+   turn, and only the bottom plates use Metal3, on seven tracks 0.4 um
+   apart under their own row's plates, which shield them from the lines.
+   The largest coupling between bottom-plate nets is now 91 fF (BRN to BSN,
+   on neighbouring tracks), and each summing node has 17 fF to its Cs net,
+   8 fF to its Cr net and 8 fF to its Cf net, close to the units' 30:15:16.
+   Each summing node still carries 56 fF to VSS and 52 fF to the other one,
+   against the 8 fF that the schematic estimates.
+
+4.2 BSP shorted to BRP after the array was redrawn
+   LVS reported BSP shorted to BRP and BSN to BRN after the track pitch was
+   changed. Magic's load command had read the previous ra_caps.mag from the
+   build folder, and the new tracks were painted over the old ones. Every
+   layout script now deletes its cell's .mag and .gds before it loads the
+   cell.
+
+4.3 LVS refused the ideal wire-load capacitors
+   The xschem netlist of ra_caps holds cparasitic elements, the estimated
+   wire loads of the schematic benches, which signoff's LVS rejects as
+   ideal. LVS now compares the layout with build/lvs/ra_caps.spice, the same
+   netlist without them, because the extracted layout carries its own
+   wiring capacitance.

@@ -138,3 +138,4 @@ The following table lists the folders.
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests, with written inputs in `tests/cases/` |
 | `doc/` | Design review, design failures and the choice of simulator setting |
+| `layout/` | Magic Tcl scripts of the drawn residue amplifier cells and the script of their plots |
