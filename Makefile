@@ -16,7 +16,7 @@ RA_CELLS  := ota ra_caps ra_switches
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists rtl test converter signoff setting-study resamp clean
-.PHONY: layout resamp-signoff ra-loop-schematic
+.PHONY: layout layout-plot resamp-signoff ra-loop-schematic
 
 all: netlists rtl layout
 
@@ -49,6 +49,10 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
 	@grep '^AREA' build/layout/$*.log
 	@test -s $@ || { echo "Magic wrote no layout for $*"; exit 1; }
+
+# The PNG in doc/ is committed with this rule
+layout-plot: layout
+	klayout -zz -rd gds=build/layout/ra_caps.gds -rd png=doc/ra_caps.png -r layout/plot.py
 
 resamp-signoff: layout
 	signoff run signoff/resamp.toml

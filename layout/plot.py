@@ -1,7 +1,7 @@
 # ============================================================================
 # plot.py -- PNG of a drawn cell from its GDS, for the README
 # ============================================================================
-# klayout -zz -rd gds=build/layout/ra_caps.gds -rd png=doc/ra_caps.png -r layout/plot.py
+# Run by make layout-plot, which writes doc/ra_caps.png.
 
 import pya
 

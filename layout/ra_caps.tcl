@@ -100,15 +100,24 @@ for {set row 0} {$row < $rows} {incr row} {
             rect metal6 [expr {$x - 0.82}] $y [expr {$x + 0.82}] [expr {$y + $pitch_y / 2}]
         }
 
-        # bottom plate to its track
-        set ty [track_y $row $bottom]
+        # bottom plate to its track, or to the ring column's strap
         rect metal5 [expr {$x + 2.5}]  [expr {$y - 0.5}]  [expr {$x + 3.3}]  [expr {$y + 0.5}]
         rect via4   [expr {$x + 2.75}] [expr {$y - 0.2}]  [expr {$x + 3.15}] [expr {$y + 0.2}]
+        if {($col == 0 || $col == $cols - 1) && $row > 0 && $row < $rows - 1} continue
+        set ty [track_y $row $bottom]
         rect metal4 [expr {$x + 2.7}]  [expr {min($y - 0.25, $ty - 0.15)}] \
                     [expr {$x + 3.2}]  [expr {max($y + 0.25, $ty + 0.15)}]
         rect via3   [expr {$x + 2.83}] [expr {$ty - 0.12}] [expr {$x + 3.07}] [expr {$ty + 0.12}]
         dict set reach $row $bottom [expr {$x + 3.2}]
     }
+}
+
+# Ring columns: a Metal4 strap down each, joined by the ring rows' VSS
+# tracks, so the inner rows' VSS tracks stop at their last dummy and the
+# output tracks run beside fewer of them.
+foreach col [list 0 [expr {$cols - 1}]] {
+    set sx [expr {$col * $pitch_x + 2.95}]
+    rect metal4 [expr {$sx - 0.25}] [track_y 0 VSS] [expr {$sx + 0.25}] [track_y [expr {$rows - 1}] VSS]
 }
 
 # ----------------------------------------------------------------------------

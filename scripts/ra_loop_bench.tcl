@@ -21,7 +21,8 @@ if {[catch {
     set netlist [spice::setting SIGNOFF_NETLIST]
     set folder  [spice::setting SIGNOFF_DIR]
 
-    # bias and comparator
+    # bias and comparator, whose output stage uses the kit's inverters
+    set cells [file join [spice::setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     set loads [file join $folder loads.spice]
     set channel [open $loads w]
     foreach cell {bias strongarm} {
@@ -30,7 +31,7 @@ if {[catch {
     close $channel
 
     set body [spice::bench_body [file join $root bench ra_loop.sp]]
-    set deck [spice::wrap "ra_loop on the drawn RA cells" [list $header $netlist $loads] $body]
+    set deck [spice::wrap "ra_loop on the drawn RA cells" [list $header $cells $netlist $loads] $body]
     set log  [spice::run $folder ra_loop $deck]
 } message]} {
     fail $message

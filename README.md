@@ -139,3 +139,48 @@ The following table lists the folders.
 | `tests/` | Tests, with written inputs in `tests/cases/` |
 | `doc/` | Design review, design failures and the choice of simulator setting |
 | `layout/` | Magic Tcl scripts of the drawn residue amplifier cells and the script of their plots |
+
+## 6. Residue amplifier layout
+
+The residue amplifier is being drawn in Magic from the kit's device
+generators, one Tcl script for each cell in `layout/`. `make layout` runs the
+scripts into `build/layout/`, and `make resamp-signoff` runs
+`signoff run signoff/resamp.toml`, which judges DRC with the kit's KLayout
+deck, LVS with netgen against the xschem netlists less their estimated wire
+loads, and the four loop margins of ra_loop with every drawn cell extracted.
+`make ra-loop-schematic` prints the same margins on the schematics at the
+three corners.
+
+The capacitor array ra_caps is drawn. Its 122 cap_cmim units (3.8 um
+square) form a 9 by 15 pattern inside a ring of dummies. Every capacitor
+(Cs, Cr and Cf of each side) has its centroid exactly at the array centre,
+which `tests/layout_test.tcl` checks. The top plates reach TopMetal1 lines
+between the rows, XP and XN in turn, and the bottom plates reach Metal3
+tracks under their own row. The following table gives the drawn cells.
+
+| Cell | Script | Size | Area | DRC | LVS |
+|---|---|---|---|---|---|
+| ra_caps | `layout/ra_caps.tcl` | 138.3 um x 95.8 um | 13 251 um2 | 0 errors | match |
+| ota | not drawn yet | | | | |
+| ra_switches | not drawn yet | | | | |
+| ra_core | not drawn yet (`spice/ra_core.spice` holds its netlist) | | | | |
+
+![ra_caps layout](doc/ra_caps.png)
+
+The plot is made by `make layout-plot` (`layout/plot.py` in KLayout). Magic
+extracts 56 fF from each summing node to VSS and 52 fF between XP and XN,
+where the schematic estimates 8 fF, and 173 fF on OUTP and 186 fF on OUTN, mostly
+to VSS and to the Cr bottom plate. With ra_caps extracted and the other
+cells from their schematics, `signoff run signoff/resamp.toml` gives the
+loop figures in the following table, beside `make ra-loop-schematic`. The
+margins hold, but the amplifying-phase crossing at full bias falls by 30 to
+43 %.
+
+| Corner | Margin, full bias | Margin, quarter bias | Crossing, full bias | Crossing, quarter bias |
+|---|---|---|---|---|
+| tt_1p20V_27C | 88.8 deg (93.2) | 86.6 deg (87.0) | 69 MHz (100) | 20.8 MHz (30.8) |
+| ss_1p08V_m40C | 89.8 deg (94.6) | 90.7 deg (91.8) | 71 MHz (102) | 20.8 MHz (30.2) |
+| ff_1p32V_85C | 87.3 deg (94.8) | 85.9 deg (87.5) | 79 MHz (139) | 20.4 MHz (31.3) |
+
+Schematic figures are in parentheses. The common-mode loop gain stays under
+unity in both runs, which the deck counts as 180 degrees.
