@@ -104,7 +104,7 @@ dc_slow at each corner.
 
 The project needs the following tools on the path: `signoff` (the sign-off
 command; only a run whose last line is SIGNOFF PASS is signed off), ngspice
-with XSPICE and its Icarus co-simulation library, xschem, Icarus Verilog,
+with XSPICE and its Icarus co-simulation library, xschem, Magic, Icarus Verilog,
 Tcl 8.6 with tcllib, GNU make, and the ihp-sg13g2 kit under `$PDK_ROOT`.
 `.ci/run` installs the Debian packages among them when they are missing and
 stops on any other missing tool.
