@@ -263,9 +263,10 @@ signoff/resamp.toml``.
    against the 8 fF that the schematic estimates.
 
    The ring columns' dummies were later joined by a Metal4 strap down each
-   column, so the inner rows' VSS tracks stop at their last dummy. This
-   took the wiring on OUTP from 187 to 173 fF and on OUTN from 200 to
-   186 fF.
+   column, so the inner rows' VSS tracks stop at their last dummy, and the
+   tracks were narrowed from 0.3 to 0.2 um, which leaves 0.5 um between
+   them. This took the wiring on OUTP from 187 to 150 fF, on OUTN from 200
+   to 160 fF and between BRN and BSN from 91 to 74 fF.
 
 4.2 BSP shorted to BRP after the array was redrawn
    LVS reported BSP shorted to BRP and BSN to BRN after the track pitch was
@@ -281,14 +282,14 @@ signoff/resamp.toml``.
    netlist without them, because the extracted layout carries its own
    wiring capacitance.
 
-4.4 Loop crossing 30 to 43 % lower with the drawn array (open)
+4.4 Loop crossing 29 to 41 % lower with the drawn array (open)
    With ra_caps extracted and the op-amp and switches from their
    schematics, ra_loop crosses unity in the amplifying phase at full bias
-   at 69, 71 and 79 MHz at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C,
+   at 71, 73 and 82 MHz at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C,
    against 100, 102 and 139 MHz with the schematic array, and at about
    21 MHz against 31 MHz at quarter bias (``signoff run
    signoff/resamp.toml`` and ``make ra-loop-schematic``). The margins stay
-   between 86 and 91 degrees. Each output carries 173 to 186 fF of wiring,
+   between 86 and 91 degrees. Each output carries 150 to 160 fF of wiring,
    mostly from the Cf bottom-plate tracks beside the VSS and Cr tracks, and
    each summing node 155 fF, which lowers the feedback factor. The
    converter has not been run with the drawn array, so its settling error

@@ -105,9 +105,9 @@ for {set row 0} {$row < $rows} {incr row} {
         rect via4   [expr {$x + 2.75}] [expr {$y - 0.2}]  [expr {$x + 3.15}] [expr {$y + 0.2}]
         if {($col == 0 || $col == $cols - 1) && $row > 0 && $row < $rows - 1} continue
         set ty [track_y $row $bottom]
-        rect metal4 [expr {$x + 2.7}]  [expr {min($y - 0.25, $ty - 0.15)}] \
-                    [expr {$x + 3.2}]  [expr {max($y + 0.25, $ty + 0.15)}]
-        rect via3   [expr {$x + 2.83}] [expr {$ty - 0.12}] [expr {$x + 3.07}] [expr {$ty + 0.12}]
+        rect metal4 [expr {$x + 2.7}]  [expr {min($y - 0.25, $ty - 0.1)}] \
+                    [expr {$x + 3.2}]  [expr {max($y + 0.25, $ty + 0.1)}]
+        rect via3   [expr {$x + 2.85}] [expr {$ty - 0.1}] [expr {$x + 3.05}] [expr {$ty + 0.1}]
         dict set reach $row $bottom [expr {$x + 3.2}]
     }
 }
@@ -155,8 +155,8 @@ foreach net $tracks {
     for {set row 0} {$row < $rows} {incr row} {
         if {![dict exists $reach $row $net]} continue
         set ty [track_y $row $net]
-        rect metal3 [expr {$bx - 0.25}] [expr {$ty - 0.15}] [dict get $reach $row $net] [expr {$ty + 0.15}]
-        rect via3   [expr {$bx - 0.12}] [expr {$ty - 0.12}] [expr {$bx + 0.12}] [expr {$ty + 0.12}]
+        rect metal3 [expr {$bx - 0.25}] [expr {$ty - 0.1}] [dict get $reach $row $net] [expr {$ty + 0.1}]
+        rect via3   [expr {$bx - 0.1}] [expr {$ty - 0.1}] [expr {$bx + 0.1}] [expr {$ty + 0.1}]
     }
     incr index
 }

@@ -169,18 +169,18 @@ tracks under their own row. The following table gives the drawn cells.
 
 The plot is made by `make layout-plot` (`layout/plot.py` in KLayout). Magic
 extracts 56 fF from each summing node to VSS and 52 fF between XP and XN,
-where the schematic estimates 8 fF, and 173 fF on OUTP and 186 fF on OUTN, mostly
+where the schematic estimates 8 fF, and 150 fF on OUTP and 160 fF on OUTN, mostly
 to VSS and to the Cr bottom plate. With ra_caps extracted and the other
 cells from their schematics, `signoff run signoff/resamp.toml` gives the
 loop figures in the following table, beside `make ra-loop-schematic`. The
-margins hold, but the amplifying-phase crossing at full bias falls by 30 to
-43 %.
+margins hold, but the amplifying-phase crossing at full bias falls by 29 to
+41 %.
 
 | Corner | Margin, full bias | Margin, quarter bias | Crossing, full bias | Crossing, quarter bias |
 |---|---|---|---|---|
-| tt_1p20V_27C | 88.8 deg (93.2) | 86.6 deg (87.0) | 69 MHz (100) | 20.8 MHz (30.8) |
-| ss_1p08V_m40C | 89.8 deg (94.6) | 90.7 deg (91.8) | 71 MHz (102) | 20.8 MHz (30.2) |
-| ff_1p32V_85C | 87.3 deg (94.8) | 85.9 deg (87.5) | 79 MHz (139) | 20.4 MHz (31.3) |
+| tt_1p20V_27C | 88.9 deg (93.2) | 86.6 deg (87.0) | 71 MHz (100) | 21.4 MHz (30.8) |
+| ss_1p08V_m40C | 90.0 deg (94.6) | 90.7 deg (91.8) | 73 MHz (102) | 21.3 MHz (30.2) |
+| ff_1p32V_85C | 87.7 deg (94.8) | 86.0 deg (87.5) | 82 MHz (139) | 20.9 MHz (31.3) |
 
 Schematic figures are in parentheses. The common-mode loop gain stays under
 unity in both runs, which the deck counts as 180 degrees.
