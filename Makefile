@@ -14,9 +14,14 @@ BLOCKS    := bench/blocks.toml
 BENCHES   := ota_dc ota_step strongarm switches sha resamp phasegen ra_loop sha_loop startup
 CROSSINGS := ss_1p08V_m40C ff_1p08V_85C tt_wcs_1p20V_27C tt_bcs_1p20V_27C
 
-.PHONY: all netlists rtl test converter signoff setting-study resamp gain-sweep blocks crossings clean
+LAYOUTS   := ra_caps
+RA_CELLS  := ota ra_caps ra_switches
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: netlists rtl
+.PHONY: all netlists rtl test converter signoff setting-study resamp gain-sweep blocks crossings clean
+.PHONY: layout layout-plot resamp-signoff ra-loop-schematic
+
+all: netlists rtl layout
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -29,6 +34,37 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist --tcl 'set undo_type memory' $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# The LVS view of a leaf drops the estimated wire loads (cparasitic), which
+# the extracted layout replaces.
+build/lvs/%.spice: build/netlist/%.spice
+	@mkdir -p build/lvs
+	grep -v ' cparasitic ' $< > $@
+
+# ----------------------------------------------------------------------------
+# Residue amplifier layout in Magic
+# ----------------------------------------------------------------------------
+
+layout: $(LAYOUTS:%=build/layout/%.mag) $(RA_CELLS:%=build/lvs/%.spice)
+
+build/layout/%.mag: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
+	@grep '^AREA' build/layout/$*.log
+	@test -s $@ || { echo "Magic wrote no layout for $*"; exit 1; }
+
+# The PNG in doc/ is committed with this rule
+layout-plot: layout
+	klayout -zz -rd gds=build/layout/ra_caps.gds -rd png=doc/ra_caps.png -r layout/plot.py
+
+resamp-signoff: layout
+	signoff run signoff/resamp.toml
+
+# Schematic margins of the residue amplifier loop at every corner
+ra-loop-schematic: layout
+	for corner in tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C; do \
+	    signoff sim signoff/resamp.toml ra_loop --schematic --corner $$corner || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Engine for d_cosim
@@ -86,4 +122,4 @@ crossings: all
 	test -z "$$failed" || { echo "not met or not run:$$failed"; exit 1; }
 
 clean:
-	rm -rf build/netlist build/rtl build/signoff build/model build/blocks
+	rm -rf build/netlist build/rtl build/signoff build/model build/blocks build/layout build/lvs

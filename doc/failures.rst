@@ -251,3 +251,58 @@ from schematic simulations with ``signoff sim`` at the corner named.
    open end bin and the measurement refuses it. The ramp now runs from
    -0.45 V to +0.45 V, 14 LSB past each end, which the model allows because
    it does not clip.
+
+5. Residue amplifier layout
+---------------------------
+
+Figures in this section come from Magic's extraction of ``ra_caps`` by
+``signoff extract signoff/resamp.toml ra_caps`` and from ``signoff run
+signoff/resamp.toml``.
+
+5.1 240 fF between the bottom-plate nets of the first capacitor array
+   The first array took every plate, top and bottom, down to nine Metal3
+   tracks under each row, 0.21 um apart over the whole 98 um width. The
+   extraction gave 240 fF from BRP to BRN and from BRN to OUTP, ten units'
+   worth, and put both summing nodes on long tracks beside other nets. The
+   top plates now reach TopMetal1 lines between the rows, XP and XN in
+   turn, and only the bottom plates use Metal3, on seven tracks 0.4 um
+   apart under their own row's plates, which shield them from the lines.
+   The largest coupling between bottom-plate nets is now 91 fF (BRN to BSN,
+   on neighbouring tracks), and each summing node has 17 fF to its Cs net,
+   8 fF to its Cr net and 8 fF to its Cf net, close to the units' 30:15:16.
+   Each summing node still carries 56 fF to VSS and 52 fF to the other one,
+   against the 8 fF that the schematic estimates.
+
+   The ring columns' dummies were later joined by a Metal4 strap down each
+   column, so the inner rows' VSS tracks stop at their last dummy, and the
+   tracks were narrowed from 0.3 to 0.2 um, which leaves 0.5 um between
+   them. This took the wiring on OUTP from 187 to 150 fF, on OUTN from 200
+   to 160 fF and between BRN and BSN from 91 to 74 fF.
+
+5.2 BSP shorted to BRP after the array was redrawn
+   LVS reported BSP shorted to BRP and BSN to BRN after the track pitch was
+   changed. Magic's load command had read the previous ra_caps.mag from the
+   build folder, and the new tracks were painted over the old ones. Every
+   layout script now deletes its cell's .mag and .gds before it loads the
+   cell.
+
+5.3 LVS refused the ideal wire-load capacitors
+   The xschem netlist of ra_caps holds cparasitic elements, the estimated
+   wire loads of the schematic benches, which signoff's LVS rejects as
+   ideal. LVS now compares the layout with build/lvs/ra_caps.spice, the same
+   netlist without them, because the extracted layout carries its own
+   wiring capacitance.
+
+5.4 Loop crossing 29 to 41 % lower with the drawn array (open)
+   With ra_caps extracted and the op-amp and switches from their
+   schematics, ra_loop crosses unity in the amplifying phase at full bias
+   at 71, 73 and 82 MHz at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C,
+   against 100, 102 and 139 MHz with the schematic array, and at about
+   21 MHz against 31 MHz at quarter bias (``signoff run
+   signoff/resamp.toml`` and ``make ra-loop-schematic``). The margins stay
+   between 86 and 91 degrees. Each output carries 150 to 160 fF of wiring,
+   mostly from the Cf bottom-plate tracks beside the VSS and Cr tracks, and
+   each summing node 155 fF, which lowers the feedback factor. The
+   converter has not been run with the drawn array, so its settling error
+   is not known yet. Shorter or wider-spaced output tracks, and schematic
+   wire loads raised to the extracted figures, are the next steps.
