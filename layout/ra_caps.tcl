@@ -58,7 +58,9 @@ set track_dy 0.7
 set bus_x0   -9.0
 set bus_dx   1.0
 
-set unit [magic::gencell_makecell sg13g2::cap_cmim w 3.8 l 3.8]
+# Cf units are 1 % over the others, which centres g at 1.84
+set units(S) [magic::gencell_makecell sg13g2::cap_cmim w 3.8 l 3.8]
+set units(F) [magic::gencell_makecell sg13g2::cap_cmim w 3.82 l 3.82]
 
 proc track_y {row net} {
     global tracks track_y0 track_dy pitch_y
@@ -86,6 +88,7 @@ for {set row 0} {$row < $rows} {incr row} {
         lassign $plates($kind) top bottom
         set x [expr {$col * $pitch_x}]
         set y [expr {$row * $pitch_y}]
+        set unit $units([expr {[string toupper $kind] eq "F" ? "F" : "S"}])
         place $unit x$kind[dict get $count $kind]_${row}_$col $x $y
         rect metal6 [expr {$x - 1.7}] [expr {$y - 1.7}] [expr {$x + 1.7}] [expr {$y + 1.7}]
 

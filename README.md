@@ -179,7 +179,8 @@ loads, and the four loop margins of ra_loop with every drawn cell extracted.
 three corners.
 
 The capacitor array ra_caps is drawn. Its 122 cap_cmim units (3.8 um
-square) form a 9 by 15 pattern inside a ring of dummies. Every capacitor
+square, and 3.82 um for the Cf units) form a 9 by 15 pattern inside a ring
+of dummies. Every capacitor
 (Cs, Cr and Cf of each side) has its centroid exactly at the array centre,
 which `tests/layout_test.tcl` checks. The top plates reach TopMetal1 lines
 between the rows, XP and XN in turn, and the bottom plates reach Metal3
