@@ -18,7 +18,7 @@ LAYOUTS   := ra_caps
 RA_CELLS  := ota ra_caps ra_switches
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists rtl test converter signoff setting-study resamp gain-sweep blocks crossings clean
+.PHONY: all netlists rtl test converter signoff setting-study resamp gain-sweep blocks crossings mismatch-blocks clean
 .PHONY: layout layout-plot resamp-signoff ra-loop-schematic
 
 all: netlists rtl layout
@@ -100,6 +100,12 @@ setting-study: all
 resamp: all
 	signoff sim $(STUDIES) resamp_fast --corner $(CORNER)
 	signoff sim $(STUDIES) resamp_slow --corner $(CORNER)
+
+# The residue chain and comparator benches over 10 fixed mismatch seeds at
+# tt, printing 3 sigma of the splits and thresholds against the budgets.
+mismatch-blocks: all
+	signoff sim $(STUDIES) strongarm --corner tt_1p20V_27C --samples 10
+	signoff sim $(STUDIES) resamp_fast --corner tt_1p20V_27C --samples 10
 
 gain-sweep: all
 	tclsh scripts/gain_sweep.tcl
