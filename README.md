@@ -97,8 +97,12 @@ integration at reltol 1e-3, given once in the `[spice]` options of
 comparison that chose it. The residue amplifiers' gain g, reference gain r
 and offset, which the model takes, come from a straight-line fit of every
 residue that each amplifier holds on the next stage's Cs in a conversion of
-three inputs on transistors (`scripts/chain.tcl`), run inside dc_fast and
-dc_slow at each corner.
+three inputs on transistors (`scripts/chain.tcl`), run inside the dc and
+model benches at each corner. The dc and model benches of one mode need the
+same block runs at a corner, so the first to start them keeps their figures
+in `build/blocks`, under a digest of the corner, the cells, the decks and
+the scripts, and the other waits for them and reads them there
+(`blocks_kept = 1` in its output). `make clean` empties that folder.
 
 ## 4. Set-up and use
 
@@ -116,12 +120,19 @@ Two commands do all the work:
 | `make converter` | Builds the netlists and the engine, then runs the whole converter on transistors at the typical corner in fast mode and prints the eight codes against their ideal values (`code_NNN`, `model_NNN`, `error_lsb`) |
 | `make test` | Builds everything and runs the tests of the engine, the model and the measurement code, ending with `N passed, N failed` |
 
-`make signoff` runs `signoff run signoff/amendgain_adc.toml`, which CI runs
-after the tests, printing each bench's ngspice CPU seconds.
-`CORNER=ss_1p08V_m40C make converter` picks another corner. Two studies run
-outside CI from `bench/studies.toml`: `make setting-study` compares the
-simulator settings, and `make resamp` prints the residue chain's figures in
-both modes at one corner.
+`make signoff` runs `signoff run signoff/amendgain_adc.toml`. CI runs it
+and `signoff run signoff/resamp.toml` side by side after the tests,
+printing each bench's ngspice CPU seconds. `CORNER=ss_1p08V_m40C make
+converter` picks another corner. The following targets run outside CI.
+
+| Command | What it does |
+|---|---|
+| `make setting-study` | Compares the simulator settings against a converged reference (`bench/studies.toml`) |
+| `make resamp` | Prints the residue chain's figures in both modes at `CORNER` |
+| `make mismatch-blocks` | Runs the residue chain and the comparator bench over 10 fixed mismatch seeds at tt and prints 3 sigma of the splits and thresholds against the plan's budgets |
+| `make blocks` | Runs every block bench at `CORNER` (`bench/blocks.toml`) |
+| `make crossings` | Runs every block bench at the crossings of the specification's ranges (`doc/crossings.rst`) |
+| `make gain-sweep` | Runs the model with g forced from 1.72 to 1.86 and with the budgets' splits (`doc/model.rst`) |
 
 ## 5. Contents
 
