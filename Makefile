@@ -11,7 +11,7 @@ CORNER    ?= tt_1p20V_27C
 
 STUDIES   := bench/studies.toml
 
-.PHONY: all netlists rtl test converter signoff setting-study resamp clean
+.PHONY: all netlists rtl test converter engine engine-flow signoff setting-study resamp clean
 
 all: netlists rtl
 
@@ -47,6 +47,13 @@ test: all
 converter: all
 	signoff sim $(CONFIG) dc_fast --corner $(CORNER)
 
+engine: rtl
+	signoff sim $(CONFIG) engine_bench
+	signoff sim $(CONFIG) engine_reset
+
+engine-flow:
+	signoff sim $(CONFIG) engine_flow
+
 signoff: all
 	signoff run $(CONFIG)
 
@@ -63,4 +70,4 @@ resamp: all
 	signoff sim $(STUDIES) resamp_slow --corner $(CORNER)
 
 clean:
-	rm -rf build/netlist build/rtl build/signoff build/model
+	rm -rf build/netlist build/rtl build/signoff build/model build/engine_bench build/engine_flow

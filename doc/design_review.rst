@@ -99,8 +99,9 @@ of the first cut and of the revised plan in section 3.
      - SLOW is synchronised and applied at a 60-phase boundary, q updates
        stop for 4096 master cycles and DVALID stays low in that window. The
        mode at reset is taken without a window.
-     - Engine tests (make test): SLOW in both directions holds DVALID low for
-       4120 cycles and moves neither q (0.00000 %).
+     - engine_bench by signoff sim: SLOW in both directions, with CLK
+       changed 10 us later inside the window, holds DVALID low for 4109
+       cycles, moves neither q (0.00000 %) and gives the right first code.
    * - R9
      - Whole-converter transients at three corners and two modes were
        estimated at 19 to 41 minutes of CI on 8 cores.
@@ -144,8 +145,9 @@ exists.
      - high
      - COMP2 is captured on the falling edge of CLK and COMP1 on the rising
        edge, each half a cycle from its comparator's decision.
-     - Engine tests (make test). Arrival times in the flow's constraints come
-       with the flow (not built yet).
+     - Engine tests (make test). engine_flow by signoff sim, with COMP1
+       arriving 3 ns after the falling edge and COMP2 3 ns after the rising
+       edge: setup slack 8.62 ns (slow) and hold slack 0.079 ns (fast).
    * - C3
      - The latches of P1 controls are still open when the engine changes
        those controls on the rising edge, so a control can act one cycle
@@ -177,7 +179,7 @@ exists.
      - medium
      - DVALID is held low for the whole 4096-cycle window. CLK must change
        within it.
-     - Engine tests (make test): no DVALID in the window in either
+     - engine_bench by signoff sim: no DVALID in the window in either
        direction.
 
 3. Review of the first cut and of the revised plan
@@ -368,4 +370,6 @@ version, as the README's results section describes.
      - medium
      - The ten weights q^i are kept in registers and refreshed by one
        multiplier, and the decisions are summed once d9 is read.
-     - Not run through the flow (engine_flow pending).
+     - engine_flow by signoff sim: 5,714 cells after synthesis and 6,204
+       routed, and a flow of 41 CPU minutes on one thread (missed, pending
+       as engine_cells).

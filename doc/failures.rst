@@ -240,3 +240,33 @@ from schematic simulations with ``signoff sim`` at the corner named.
    than the capacitor ratios explain and was not traced. First attempt on
    this op-amp.
 
+
+4. Calibration engine
+---------------------
+
+4.1 Engine flow of 6,561 cells and 2,206 route violations
+   The first flow set-up kept the platform's delay-driven ABC mapping and
+   45 % core utilisation. At the 25 ns clock the setup slack after global
+   routing was 8.5 ns, yet ABC added about 880 buffers, and the first pass
+   of the detailed router left 2,206 violations, mostly Metal2 shorts and
+   spacing at the cells' pins. Routing had not finished after 30 minutes
+   on 2 threads. The flow now maps for area (ABC_AREA) at 35 %
+   utilisation, which gives 5,714 cells after synthesis, 1,477 violations
+   after the first pass and none after the fourth.
+
+4.2 Flow measurement stopped without 6_final.sdc
+   The flow's final report step writes 6_final.odb but not 6_final.sdc,
+   which is a separate make target, so the first measurement found no
+   constraints. The flow script now asks make for both.
+
+4.3 Engine of 5,714 cells against the 2,500 aim (open)
+   Keeping the weights q^i in registers removed the Horner multipliers,
+   but the engine still synthesises to 5,714 cells (6,204 after placement
+   buffers and hold repair) and its flow takes about 40 CPU minutes.
+   A plain Yosys synthesis with parts removed puts about 1,400 cells in
+   the 16 by 16 bit weight multiplier, 600 in the nine-term sum of the
+   reconstruction and 670 in the LMS update, beside 332 registers. Only a
+   multiplier that takes several cycles a weight reaches the aim. It would
+   slow how fast the weights follow a preset or a mode change, so the
+   first codes after G_LOAD would have to be shown again on the engine
+   tests and the whole-converter benches. Not changed in this version.

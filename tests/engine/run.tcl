@@ -36,6 +36,8 @@ namespace eval engine_tests {
     }
 }
 
+source [file join $engine_tests::root scripts engine_bench.tcl]
+
 # ----------------------------------------------------------------------------
 # One Icarus run
 # ----------------------------------------------------------------------------
@@ -43,26 +45,23 @@ namespace eval engine_tests {
 # its closing line counts as one more failure.
 
 proc engine_tests::icarus {image name plusargs} {
-    set status [catch {exec vvp -n $image {*}$plusargs 2>@1} output]
-    set passed 0
-    set failed 0
-    set finished 0
-    foreach line [split $output \n] {
-        if {[string match "PASS *" $line]} {
-            incr passed
-            puts "$name: $line"
-        } elseif {[string match "FAIL *" $line]} {
-            incr failed
-            puts "$name: $line"
-        } elseif {[string match "end of test *" $line]} {
-            set finished 1
-        } elseif {[regexp {^(g|g1|q_start) = } $line]} {
+    set run [engine_bench::icarus $image $plusargs]
+    foreach line [split [dict get $run output] \n] {
+        if {[regexp {^(g|g1|q_start) = } $line]} {
             puts "$name: $line"
         }
     }
-    if {$status || !$finished} {
+    foreach line [dict get $run passed] {
+        puts "$name: PASS $line"
+    }
+    foreach line [dict get $run failed] {
+        puts "$name: FAIL $line"
+    }
+    set passed [llength [dict get $run passed]]
+    set failed [llength [dict get $run failed]]
+    if {![dict get $run finished]} {
         incr failed
-        puts "$name: FAIL run: did not finish\n$output"
+        puts "$name: FAIL run: did not finish\n[dict get $run output]"
     }
     return [list $passed $failed]
 }
@@ -192,15 +191,11 @@ proc engine_tests::main {argv} {
     }
     set folder [file join $root $build]
     file mkdir $folder
-    set image [file join $folder tb_engine.vvp]
-    set sources [lmap file {rtl/amendgain_engine.sv model/core_model.sv tests/engine/tb_engine.sv} {
-        file join $root $file
-    }]
 
     set passed 0
     set failed 0
-    if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
-        puts "compile: FAIL\n$message"
+    if {[catch {engine_bench::compile $folder} image]} {
+        puts "compile: FAIL\n$image"
         incr failed
     } else {
         foreach {name plusargs} $runs {

@@ -490,18 +490,21 @@ module tb_engine;
     end
 
     task automatic mode_change(input bit to_slow, input real q_fast_before, input real q_slow_before);
-        int  first_after, code;
+        int  first_after, first_code, code;
+        bit  clock_in_window;
         logic [29:0] q_fast_start, q_slow_start;
         real q_fast_after, q_slow_after, drift_fast, drift_slow;
         string name;
         name = to_slow ? "to_slow" : "to_fast";
 
+        vin  = 0.1;
         slow = to_slow;
         bias_cycle = -1;
         fork
             begin
                 #10000;
-                half_period = to_slow ? SLOW : FAST;
+                half_period     = to_slow ? SLOW : FAST;
+                clock_in_window = engine.hold;
             end
             begin
                 @(slow_bias);
@@ -529,6 +532,7 @@ module tb_engine;
             #1;
         end
         first_after = cycle - bias_cycle;
+        first_code  = dout;
 
         drift_fast = 100.0 * relative(q_fast_after, q_fast_before);
         drift_slow = 100.0 * relative(q_slow_after, q_slow_before);
@@ -536,8 +540,12 @@ module tb_engine;
               "slow_bias changed with the P1 of phase 0");
         check({name, "_window"}, window_outputs == 0 && first_after > 4096 + LATENCY - 6,
               $sformatf("%0d DVALID in the window, first after %0d cycles", window_outputs, first_after));
+        check({name, "_clock"}, clock_in_window,
+              "CLK changed period inside the window");
         check({name, "_q"}, magnitude(drift_fast) <= 0.05 && magnitude(drift_slow) <= 0.05,
               $sformatf("q moved by %.5f%% (fast) and %.5f%% (slow)", drift_fast, drift_slow));
+        check({name, "_first_code"}, first_code == 160,
+              $sformatf("first code after the window %0d for 0.1 V, expected 160", first_code));
 
         convert(0.1, code);
         check({name, "_code"}, code == 160, $sformatf("0.1 V gives code %0d after the change", code));
@@ -610,12 +618,20 @@ module tb_engine;
     // reset: no unknown output, before or after release
     // ------------------------------------------------------------------------
 
+    // Every output bit that is ever X or Z at a look is counted once
+    logic [30:0] unknown_bits;
+
     function automatic bit outputs_known();
-        return !$isunknown({sel_sha, sel_cal, track, force_d0, fd0, slow_bias, dout, dvalid, g_out});
+        logic [30:0] bits;
+        bits = {sel_sha, sel_cal, track, force_d0, fd0, slow_bias, dout, dvalid, g_out};
+        for (int i = 0; i < 31; i++)
+            if (bits[i] === 1'bx || bits[i] === 1'bz) unknown_bits[i] = 1'b1;
+        return !$isunknown(bits);
     endfunction
 
     task automatic test_reset();
         int unknown;
+        unknown_bits = '0;
         unknown = 0;
         rst_n = 1'b0;
         slow  = 1'b0;
@@ -646,6 +662,7 @@ module tb_engine;
         repeat (200) @(negedge clk) if (!outputs_known()) unknown++;
         check("reset_known", unknown == 0,
               $sformatf("%0d samples of the outputs held X or Z", unknown));
+        $display("unknown_outputs = %0d", $countones(unknown_bits));
     endtask
 
     // ------------------------------------------------------------------------

@@ -62,7 +62,7 @@ reached at ff (full / quarter bias).
 
 The block figures that feed the model, printed by the same dc_fast and
 dc_slow runs, are given in the following table. g, r and the fit come from
-the residue chain on transistors (section 3).
+the residue chain on transistors (section 4).
 
 | Figure | tt fast / slow | ss fast / slow | ff fast / slow | Budget |
 |---|---|---|---|---|
@@ -82,7 +82,41 @@ other runs. A dc bench therefore takes about 70 CPU minutes and a residue run
 about 14, and the sign-off run is far over its 200 CPU-minute budget
 (`signoff/pending`, ci_time).
 
-## 3. Operation
+## 3. Engine logic
+
+The calibration engine's rows come from three command benches, each run
+once by `signoff sim signoff/amendgain_adc.toml BENCH` on this version
+(`make engine` and `make engine-flow`), on a machine loaded with other
+runs. engine_bench runs eight tests of `tests/engine/tb_engine.sv` on the
+engine and the core model in Icarus: convergence of q with paired and with
+independent dither, every code centre, overrange, the 60-phase schedule,
+DVALID once per sample period at 11 cycles, SLOW in both directions with
+CLK changed 10 us later inside the 4096-cycle window, and the G_LOAD
+preset. engine_reset counts output bits that are ever X or Z from reset
+on. engine_flow takes `rtl/amendgain_engine.sv` through the kit's stock
+OpenROAD flow (`scripts/engine_flow.tcl`, platform ihp-sg13g2) at a
+25 ns clock with a 5 % derate, and times the routed design at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners after extraction.
+The following table gives the results.
+
+| Row | Limit | Result | CPU / wall time |
+|---|---|---|---|
+| engine_bench failures (35 checks) | 0 | 0 | 37 s / 50 s |
+| engine_reset unknown_outputs (31 bits) | 0 | 0 | 3 s / 4 s |
+| engine_route route_violations | 0 | 0 | 41 min / 42 min (one thread) |
+| engine_setup_slow | at least 0 ns | 8.62 ns | |
+| engine_hold_slow | at least 0 ns | 0.568 ns | |
+| engine_setup_fast | at least 0 ns | 9.12 ns | |
+| engine_hold_fast | at least 0 ns | 0.079 ns | |
+
+The routed engine has 6,204 cells (5,714 after synthesis) with
+75,100 um2 of cell area on a core of 186,600 um2, far over the aim of
+about 2,500 cells (`signoff/pending`, engine_cells). The detailed router
+takes 33 of the flow's 41 minutes. The planted fault engine_lms_sign
+reverses the sign of the LMS update. In a patched copy engine_bench fails
+4 checks (q runs away from 1/g), and the clean bench passes.
+
+## 4. Operation
 
 The converter's analog blocks need 0.5 us after VDDA reaches 90 % before the
 first conversion. CLK must be held still and RST_N low until then. Every
@@ -100,12 +134,14 @@ residue that each amplifier holds on the next stage's Cs in a conversion of
 three inputs on transistors (`scripts/chain.tcl`), run inside dc_fast and
 dc_slow at each corner.
 
-## 4. Set-up and use
+## 5. Set-up and use
 
 The project needs the following tools on the path: `signoff` (the sign-off
 command; only a run whose last line is SIGNOFF PASS is signed off), ngspice
 with XSPICE and its Icarus co-simulation library, xschem, Icarus Verilog,
-Tcl 8.6 with tcllib, GNU make, and the ihp-sg13g2 kit under `$PDK_ROOT`.
+Tcl 8.6 with tcllib, GNU make, the ihp-sg13g2 kit under `$PDK_ROOT`, and
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys and its slang
+front end.
 `.ci/run` installs the Debian packages among them when they are missing and
 stops on any other missing tool.
 
@@ -118,12 +154,14 @@ Two commands do all the work:
 
 `make signoff` runs `signoff run signoff/amendgain_adc.toml`, which CI runs
 after the tests, printing each bench's ngspice CPU seconds.
+`make engine` runs the engine's bench and reset test, and `make engine-flow`
+its OpenROAD flow, as in section 3. The flow works in `build/engine_flow`.
 `CORNER=ss_1p08V_m40C make converter` picks another corner. Two studies run
 outside CI from `bench/studies.toml`: `make setting-study` compares the
 simulator settings, and `make resamp` prints the residue chain's figures in
 both modes at one corner.
 
-## 5. Contents
+## 6. Contents
 
 The following table lists the folders.
 
