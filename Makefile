@@ -18,7 +18,7 @@ LAYOUTS   := ra_caps
 RA_CELLS  := ota ra_caps ra_switches
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists rtl test converter signoff setting-study resamp gain-sweep blocks crossings mismatch-blocks clean
+.PHONY: all netlists rtl test converter engine engine-flow signoff setting-study resamp gain-sweep blocks crossings mismatch-blocks clean
 .PHONY: layout layout-plot resamp-signoff ra-loop-schematic
 
 all: netlists rtl layout
@@ -86,6 +86,13 @@ test: all
 converter: all
 	signoff sim $(CONFIG) dc_fast --corner $(CORNER)
 
+engine: rtl
+	signoff sim $(CONFIG) engine_bench
+	signoff sim $(CONFIG) engine_reset
+
+engine-flow:
+	signoff sim $(CONFIG) engine_flow
+
 signoff: all
 	signoff run $(CONFIG)
 
@@ -128,4 +135,4 @@ crossings: all
 	test -z "$$failed" || { echo "not met or not run:$$failed"; exit 1; }
 
 clean:
-	rm -rf build/netlist build/rtl build/signoff build/model build/blocks build/layout build/lvs
+	rm -rf build/netlist build/rtl build/signoff build/model build/blocks build/layout build/lvs build/engine_bench build/engine_flow
