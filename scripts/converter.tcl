@@ -2,6 +2,8 @@
 # converter.tcl -- block parameters, model run and whole-converter decks
 # ============================================================================
 
+source [file join [file dirname [info script]] store.tcl]
+
 namespace eval converter {
     variable lead_samples 0
     variable latency      11
@@ -85,29 +87,8 @@ proc converter::digest {root header netlist mode vdd vddd} {
 proc converter::block_parameters {root folder header netlist mode vdd vddd} {
     set store [file join $root build blocks [converter::digest $root $header $netlist $mode $vdd $vddd].txt]
     set lock $store.lock
-    file mkdir [file dirname $store]
 
-    # The bench that takes the lock runs the blocks; another waits for it,
-    # or takes over a lock whose process has gone.
-    set holding 0
-    while {![file exists $store]} {
-        if {![catch {open $lock {WRONLY CREAT EXCL}} channel]} {
-            puts $channel [pid]
-            close $channel
-            set holding 1
-            break
-        }
-        if {[converter::lock_dead $lock]} {
-            file delete $lock
-            continue
-        }
-        after 5000
-    }
-
-    if {[file exists $store]} {
-        if {$holding} {
-            file delete $lock
-        }
+    if {![store::claim $store $lock]} {
         set kept [converter::read_file $store]
         if {[catch {dict get $kept parameters} parameters] || [catch {dict get $kept report} report]} {
             error "garbled block figures in $store"
@@ -132,19 +113,6 @@ proc converter::block_parameters {root folder header netlist mode vdd vddd} {
     puts [format "chain_cpu_s       = %.1f" [dict get $kept cpu_s]]
     puts "blocks_kept       = 0"
     return [dict get $kept parameters]
-}
-
-# A lock is dead when the process that wrote it no longer runs. One just
-# created may not hold its number yet, and counts as alive.
-proc converter::lock_dead {lock} {
-    if {[catch {converter::read_file $lock} text]} {
-        return 0
-    }
-    set holder [string trim $text]
-    if {![string is integer -strict $holder]} {
-        return 0
-    }
-    return [expr {![file isdirectory /proc/$holder]}]
 }
 
 proc converter::run_blocks {root folder header netlist mode vdd vddd} {

@@ -2,6 +2,8 @@
 # engine_flow.tcl -- engine through the sg13g2 OpenROAD flow
 # ============================================================================
 
+source [file join [file dirname [info script]] store.tcl]
+
 namespace eval engine_flow {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable build build/engine_flow
@@ -297,6 +299,36 @@ proc engine_flow::execute {cores} {
     return $measure_log
 }
 
+# CI starts the flow beside the tests, so the bench that signoff starts
+# later finds it done, or waits for it. A run is kept under a digest of the
+# RTL, this script and the flow's folder.
+proc engine_flow::run_once {cores} {
+    variable root
+    variable build
+    package require sha1
+    if {![info exists ::env(FLOW_HOME)]} {
+        fail "FLOW_HOME does not name the flow"
+    }
+    set parts [list $::env(FLOW_HOME)]
+    foreach path [list [file join $root rtl amendgain_engine.sv] [file join $root scripts engine_flow.tcl]] {
+        set channel [open $path]
+        lappend parts [read $channel]
+        close $channel
+    }
+    set folder [file join $root $build]
+    set done [file join $folder [sha1::sha1 -hex [join $parts \x00]].done]
+    set lock $folder.lock
+    if {[store::claim $done $lock]} {
+        try {
+            execute $cores
+            write_file $done ""
+        } finally {
+            file delete $lock
+        }
+    }
+    return [file join $folder measure.log]
+}
+
 proc engine_flow::main {argv} {
     set parse ""
     set limit 2
@@ -315,7 +347,7 @@ proc engine_flow::main {argv} {
     if {[llength $argv] % 2} {
         fail "usage: tclsh scripts/engine_flow.tcl ?-cores N? ?-parse LOG?"
     }
-    set log [expr {$parse ne "" ? $parse : [execute [cores $limit]]}]
+    set log [expr {$parse ne "" ? $parse : [run_once [cores $limit]]}]
     if {[catch {results [read_log $log]} figures]} {
         fail "$figures, log in $log"
     }

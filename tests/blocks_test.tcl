@@ -73,7 +73,7 @@ check lock_dead_taken    {[dict get $taken g1] == 1.85 && ![file exists $store.l
 set channel [open $store.lock w]
 puts $channel [pid]
 close $channel
-check lock_own_alive     {![converter::lock_dead $store.lock]}
+check lock_own_alive     {![store::lock_dead $store.lock]}
 set read [converter::block_parameters $scratch $scratch $header [file join $cases cells_dc.spice] fast 1.2 1.2]
 check lock_store_read    {[dict get $read g2] == 1.86}
 file delete $store.lock
