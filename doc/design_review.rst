@@ -67,7 +67,9 @@ of the first cut and of the revised plan in section 3.
        The reference and VCM switches are long-channel devices.
      - Switch bench (bench/switches.sp) at ss_1p08V_m40C, schematic: worst
        select 228 ohm, zero 422 ohm, Cr to VCM 1758 ohm, sampling time
-       constant 169 ps (budget 300 ps). Not run at ff or at the crossings.
+       constant 169 ps (budget 300 ps). At the crossings (``make
+       crossings``, doc/crossings.rst) the worst select switch is 172 ohm at
+       ff, 1.08 V, 85 C and 145 ohm at tt with bcs passives.
    * - R5
      - Settling was budgeted at the op-amp output, not on the next stage's
        sampled charge.
@@ -344,13 +346,18 @@ version, as the README's results section describes.
        them in the drawn residue amplifier.
      - high
      - The assembly ra_core is listed too.
-     - Not built yet: the layout is pending (layout_ra1).
+     - signoff/resamp.toml lists ota, ra_caps, ra_switches and ra_core.
+       Only ra_caps is drawn (DRC clean, LVS match), so the wiring between
+       the leaves is not checked yet (pending, layout_ra1).
    * - R24
      - Once the converter takes the layout, the schematic phase margins are
        no longer shown.
      - medium
      - A make target runs ra_loop with signoff sim --schematic.
-     - Not built yet (layout_ra1).
+     - ``make ra-loop-schematic`` runs in CI beside the sign-off runs and
+       prints 93.2, 94.6 and 94.8 degrees (full bias) at tt, ss and ff on
+       the schematic, against 88.9, 90.0 and 87.7 degrees with ra_caps
+       extracted (signoff run signoff/resamp.toml).
    * - R25
      - A smaller unit capacitor was gated on the gain split, but the
        reference-gain split binds first.

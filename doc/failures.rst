@@ -336,3 +336,29 @@ signoff/resamp.toml``.
    slow how fast the weights follow a preset or a mode change, so the
    first codes after G_LOAD would have to be shown again on the engine
    tests and the whole-converter benches. Not changed in this version.
+
+7. Crossings of the ranges
+--------------------------
+
+Figures in this section come from ``make crossings`` (doc/crossings.rst).
+
+7.1 Op-amp settling of 0.67 % at ff, 1.08 V, 85 C (open)
+   Fast transistors at 85 C and the lowest supply leave the op-amp 60.9 dB
+   of DC gain, 23.7 % less at 0.19 V a side, and its step settles to
+   0.67 % in the amplifying phase against the 0.5 % budget. The cascodes
+   lose their margin to saturation when the supply is low and VT is low,
+   the same cause as the gain drop at the locked ff corner. No fix was made
+   in this version.
+
+7.2 VCMI of 0.43 V at ff, 1.08 V, 85 C (open)
+   VCMI follows the input pair's gate-source voltage, which falls with the
+   fast, hot transistors to 0.43 V, under the 0.45 V that the plan asks of
+   the comparator inputs. The comparator still decides a 1 mV input in
+   284 ps with a 0.20 mV threshold at that crossing. No fix was made in
+   this version.
+
+7.3 Quarter-bias common mode 16 mV off after 2 us at ff, 1.08 V, 85 C (open)
+   The start-up bench's quarter-bias op-amp ends 16.2 mV from VCMI, which
+   meets the 25 mV row but never enters the 10 mV window of the start-up
+   budget. The CMFB loop gain is under unity, so the replica sets most of
+   the common mode, and the replica and the op-amp differ most here.
