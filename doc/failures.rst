@@ -219,7 +219,7 @@ from schematic simulations with ``signoff sim`` at the corner named.
    ss_1p08V_m40C gives codes 16, 48, 80, 112, 143, 175, 207 and 238 (error
    1 LSB, agreement 0 LSB) with g1 = 1.8587, and the nominal residue run
    there peaks at 96.83 %. This closes 3.7 and 3.8 on the nominal circuit.
-   With mismatch the residue row is missed (3.17).
+   With mismatch the residue row was missed until 3.17.
 
 3.16 Whole-converter benches stopped by their time limit
    In one sign-off run the six dc benches, each a residue chain and then a
@@ -229,16 +229,20 @@ from schematic simulations with ``signoff sim`` at the corner named.
    benches now have 90 minutes. On an unloaded 8-core machine a dc bench
    takes about 55 minutes and a residue run about 10.
 
-3.17 Residue peak of 98.4 to 98.8 % with mismatch (open)
+3.17 Residue peak of 98.4 to 98.8 % with mismatch, closed
    With the held residue read on ngspice's own time points, the residue
-   bench's first 8 mismatch samples peak at up to 98.38 % at tt_1p20V_27C
+   bench's first 8 mismatch samples peaked at up to 98.38 % at tt_1p20V_27C
    and 98.76 % at ff_1p32V_85C, against 98 % (``signoff sim`` of residue
    with ``--samples 10``). The peak is always RA1's first residue of the
    calibration slot, with d0 forced against the largest clipped dither
-   (-7.8 mV), which spreads from 380 to 395 mV over the samples. With g
-   near 1.86 this case sits at 97 % without mismatch. The spread is larger
-   than the capacitor ratios explain and was not traced. First attempt on
-   this op-amp.
+   (-7.8 mV), r Vref + g 7.8 mV in size, which spread from 380 to 395 mV
+   over the samples. g sat near 1.86, at the top of its window, because the
+   op-amp's finite gain takes only 0.4 to 1.2 % off Cs/Cf = 1.875. The Cf
+   units are now 3.82 um square, 1 % over the unit, which takes g and r
+   down by 1 % together and leaves r/g = Cr/Cs at 0.5. In one ``.ci/run``
+   on a fresh clone g lies between 1.834 and 1.848 at every corner and in
+   both modes, and the residue row is met in all 30 samples: at most
+   97.41 % at tt, 97.04 % at ss and 97.74 % at ff. Second attempt.
 
 4. Model
 --------

@@ -1,5 +1,5 @@
 # ============================================================================
-# cpu_report.tcl -- ngspice CPU seconds of each bench of a run
+# cpu_report.tcl -- ngspice analysis seconds of each bench of a run
 # ============================================================================
 # Usage: tclsh scripts/cpu_report.tcl build/signoff/NAME
 #
@@ -7,6 +7,9 @@
 # whose line "Total analysis time (seconds) = X" is summed over each bench's
 # folder, every corner and sample included. A bench whose decks print no
 # such line is reported as not recorded. Time outside ngspice is not counted.
+# This ngspice measures the analysis in elapsed time, so on a machine with
+# more runs than cores the figures exceed the CPU time; .ci/run prints the
+# CPU time of the whole run at its end.
 
 proc fail {message} {
     puts stderr "cpu_report: $message"
@@ -31,7 +34,7 @@ if {![file isdirectory $folder]} {
 
 set total 0.0
 set runs_total 0
-puts [format "%-16s %6s %10s" bench runs cpu_s]
+puts [format "%-16s %6s %10s" bench runs analysis_s]
 foreach bench [lsort [glob -nocomplain -types d -tails -directory $folder *]] {
     set seconds 0.0
     set runs 0
@@ -53,4 +56,4 @@ foreach bench [lsort [glob -nocomplain -types d -tails -directory $folder *]] {
     incr runs_total $runs
 }
 puts [format "%-16s %6d %10.1f" total $runs_total $total]
-puts [format "ngspice CPU minutes in all: %.1f" [expr {$total / 60.0}]]
+puts [format "ngspice analysis minutes in all: %.1f" [expr {$total / 60.0}]]
