@@ -135,4 +135,4 @@ crossings: all
 	test -z "$$failed" || { echo "not met or not run:$$failed"; exit 1; }
 
 clean:
-	rm -rf build/netlist build/rtl build/signoff build/model build/blocks build/layout build/lvs build/engine_bench build/engine_flow
+	rm -rf build/netlist build/rtl build/signoff build/model build/blocks build/layout build/lvs build/engine_bench build/engine_flow build/engine_flow.lock

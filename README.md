@@ -33,7 +33,7 @@ keeps, on the 8-core machine that was also running other work in that
 run's first hour. Every figure is from the schematics, and the linearity
 rows from the model with parameters from the schematics' block benches.
 The engine rows are in section 3, and the drawn residue amplifier's in
-section 7. Every row of the specification that is built is met, and
+section 7. Every row of the converter's configuration is met, and
 `signoff/pending` lists what is not built yet.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C |
@@ -92,6 +92,16 @@ sign-off run, far over the 200 CPU-minute budget (`signoff/pending`,
 ci_time). ngspice reported about 44 minutes of analysis for each
 whole-converter transient and about 13 for each residue run, in elapsed
 time on the loaded machine.
+
+Three planted faults, each a patch whose first lines say that it is a
+deliberate test bug, stand as `[[fault]]` entries that must make a passing
+item fail, as in the following table.
+
+| Fault | Patch | Caught by | Seen |
+|---|---|---|---|
+| cmfb_polarity | The op-amp's CMFB sense and reference inputs swapped (`xschem/ota.sch`) | startup_full, 616 mV at tt | faults check of the `.ci/run` above |
+| engine_lms_sign | The LMS update with its sign reversed (`rtl/amendgain_engine.sv`) | engine_bench, 4 failed checks | `signoff sim` of engine_bench on a patched copy |
+| ra_caps_cs_on_cr | One Cs unit of the array wired to the Cr net (`layout/ra_caps.tcl`) | LVS of ra_caps | faults check of `signoff run signoff/resamp.toml` |
 
 ## 3. Engine logic
 
@@ -256,10 +266,10 @@ The following table lists the folders.
 | `spice/` | Hand-written SPICE above the leaves (sha, resamp, core, amendgain_adc) and the engine's co-simulation wrapper |
 | `rtl/` | Calibration engine in synthesisable SystemVerilog |
 | `model/` | Real-number model of the analog core and its calibration testbench |
-| `bench/` | ngspice decks of the blocks and of the rows |
+| `bench/` | ngspice decks of the blocks and of the rows, and the configurations of the studies and crossings outside CI |
 | `scripts/` | Tcl bench drivers and measurement code |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `tests/` | Tests, with written inputs in `tests/cases/` |
-| `doc/` | Design review, design failures, the choice of simulator setting and the model |
+| `signoff/` | Sign-off configurations of the converter and of the drawn residue amplifier, their locked limits and the pending list |
+| `tests/` | Tests, with written inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | Design review, design failures, the choice of simulator setting, the model, the crossings and the layout plot |
 | `layout/` | Magic Tcl scripts of the drawn residue amplifier cells and the script of their plots |
 
