@@ -29,10 +29,11 @@ of the first cut and of the revised plan in section 3.
      - high
      - Cs/Cf = 30/16 with Cr = 15 units, op-amp DC gain of at least 60 dB, so
        that g stays within 1.82 to 1.86.
-     - Residue chain inside dc_fast and dc_slow at every corner, schematic:
-       g from 1.852 to 1.860 in fast mode and 1.854 to 1.868 in slow mode,
-       over the budget's top at ss in slow mode (see R10). The first cut's
-       block bench had given g1 = 1.782 in fast mode at tt. ``make
+     - Residue chain inside the dc and model benches at every corner,
+       schematic, with the Cf units 1 % over the unit (doc/failures.rst
+       3.17): g from 1.834 to 1.841 in fast mode and 1.835 to 1.848 in slow
+       mode, within the window everywhere (.ci/run on a fresh clone). The
+       first cut's block bench had given g1 = 1.782 in fast mode at tt. ``make
        gain-sweep`` on the model with g forced to 1.72, 1.76, 1.80, 1.82 and
        1.86: calibrated DNL 0.73, 0.70, 0.51, 0.47 and 0.45 LSB
        (doc/model.rst).
@@ -55,9 +56,11 @@ of the first cut and of the revised plan in section 3.
      - Every op-amp autozeroes in its reset phase. Comparator threshold error
        at most 7.5 mV (3 sigma). Dither clipped at 2.5 sigma.
      - residue bench (scripts/residue_bench.tcl) with the forced-d0 conversion
-       at -7.8 mV, sign-off run: at most 96.4 % over ten mismatch samples at
-       tt_1p20V_27C and 94.9 % at ff_1p32V_85C (met), up to 249.3 % at
-       ss_1p08V_m40C (missed, pending).
+       at -7.8 mV, .ci/run on a fresh clone with the Cf units 1 % over the
+       unit (doc/failures.rst 3.17): at most 97.41 % at tt_1p20V_27C,
+       97.04 % at ss_1p08V_m40C and 97.74 % at ff_1p32V_85C over ten
+       mismatch samples each (met). The first cut had reached 249.3 % at
+       ss.
    * - R4
      - Transmission gates have a dead band at mid-rail at ss, 1.08 V, -40 C,
        and an SHA input switch sized at 0.6 V varies tenfold over the input
@@ -96,7 +99,9 @@ of the first cut and of the revised plan in section 3.
        switches on RA2's input node, budget 0.4 % (3 sigma).
      - Residue amplifier block bench at tt_1p20V_27C without mismatch: split
        of 0.65 % in fast mode (missed, budget 0.4 %) and 0.44 % in slow mode.
-       Not run with mismatch yet. ``make gain-sweep`` on the model with a
+       Residue chain with mismatch (``make mismatch-blocks``, 10 seeds at tt,
+       fast mode): 3 sigma of g1 - g2 spans -0.20 to +0.29 % (met). ``make
+       gain-sweep`` on the model with a
        0.4 % gain split at g = 1.84: INL 0.42 and 0.51 LSB, DNL 0.32 and
        0.50 LSB for either sign (doc/model.rst).
    * - R8
@@ -219,10 +224,11 @@ version, as the README's results section describes.
        twice the current and both gain boosters four times theirs, with
        short devices and output capacitors (doc/failures.rst 1.10).
      - ota_step by signoff sim: step error after one phase 0.17 % at tt,
-       0.23 % at ss and 0.24 % at ff, fast mode. Residue chain fit residual
-       in fast mode 0.04 and 0.09 % at tt, 0.21 and 0.08 % at ss (RA1
-       missed), 0.10 and 0.11 % at ff. g in fast mode 1.852 to 1.860 and in
-       slow mode 1.854 to 1.868, over the 1.86 budget at ss in slow mode.
+       0.23 % at ss and 0.24 % at ff, fast mode, and 0.67 % at the crossing
+       ff, 1.08 V, 85 C (missed, doc/crossings.rst). Residue chain fit
+       residual (.ci/run on a fresh clone) in fast mode 0.06 and 0.09 % at
+       tt, 0.18 and 0.05 % at ss (RA1 missed), 0.13 and 0.06 % at ff, and at
+       most 0.13 % in slow mode. g from 1.834 to 1.848 in both modes.
    * - R11
      - The block bench measured g from a bottom-plate voltage at two levels
        with d = +1 and a 100 ohm source, so the model started from a g that
@@ -278,7 +284,9 @@ version, as the README's results section describes.
        chain.
      - Residue chain without mismatch: reference-gain split 0.04 % at tt,
        0.08 % at ss and 0.02 % at ff in fast mode, gain split at most
-       0.11 %. Not run with mismatch yet (mismatch_blocks pending). ``make
+       0.11 %. With mismatch (``make mismatch-blocks``, 10 seeds at tt, fast
+       mode) 3 sigma spans -0.33 to +0.22 % (missed) and the gain split
+       -0.20 to +0.29 % (met). ``make
        gain-sweep`` on the model with a 0.3 % reference-gain split at
        g = 1.84: INL 0.49 and 0.58 LSB, DNL 0.36 and 0.48 LSB for either
        sign (doc/model.rst).
@@ -363,14 +371,19 @@ version, as the README's results section describes.
        reference-gain split binds first.
      - medium
      - Size the unit capacitor against the reference-gain split.
-     - Not run: no mismatch runs of the residue chain yet.
+     - ``make mismatch-blocks``, residue chain in fast mode over 10 fixed
+       seeds at tt, schematic: 3 sigma about the mean spans -0.20 to
+       +0.29 % for the gain split (met, 0.4 %) and -0.33 to +0.22 % for the
+       reference-gain split (missed, 0.3 %, pending mismatch_budgets).
    * - R26
      - The CPU budget is already spent at about 13 s a fast cycle.
      - medium
      - Each bench in cycles, CLK held still through start-up, the residue
        bench shortened.
-     - A dc bench takes about 70 CPU minutes and a residue run about 14, far
-       over the 200-minute total (pending, ci_time).
+     - The dc and model benches of one mode share their block runs at each
+       corner (build/blocks), and CI starts the engine flow beside the
+       tests. One .ci/run on a fresh clone took 115 minutes and 726 CPU
+       minutes, far over the 200-minute total (pending, ci_time).
    * - R27
      - sha_loop's operating point converged only through the transient
        fallback.

@@ -366,3 +366,25 @@ Figures in this section come from ``make crossings`` (doc/crossings.rst).
    meets the 25 mV row but never enters the 10 mV window of the start-up
    budget. The CMFB loop gain is under unity, so the replica sets most of
    the common mode, and the replica and the op-amp differ most here.
+
+8. Mismatch
+-----------
+
+Figures in this section come from one run of ``make mismatch-blocks``, 10
+fixed seeds at tt_1p20V_27C, schematic, each as 3 sigma about the mean.
+
+8.1 Reference-gain split of -0.33 % with mismatch (open)
+   The residue chain in fast mode gives a gain split between -0.20 and
+   +0.29 %, within its 0.4 % budget, and a split of r/g between -0.33 and
+   +0.22 % against 0.3 %. The Cr and Cs arrays have 15 and 30 units of
+   22 fF, so the ratio's spread is set by the unit size. No fix was made in
+   this version. The model runs with a 0.3 % split give INL 0.49 and
+   0.58 LSB (doc/model.rst), so a split of this size costs little.
+
+8.2 Comparator threshold of 12 mV at 0.61 V common mode (open)
+   The StrongARM threshold spans -5.2 to +7.1 mV with its inputs at VCMI,
+   within the 7.5 mV budget, and -10.3 to +12.0 mV at 0.61 V, where the
+   input pair has less overdrive. The residue row holds with mismatch at
+   every corner (at most 97.74 %), because the redundancy covers the
+   larger threshold. With mismatch the bench's 1 mV and 10 uV decisions
+   can go either way, so the study leaves their timing measures out.
