@@ -11,14 +11,14 @@ CORNER    ?= tt_1p20V_27C
 
 STUDIES   := bench/studies.toml
 BLOCKS    := bench/blocks.toml
-BENCHES   := ota_dc ota_step strongarm switches sha resamp phasegen ra_loop sha_loop startup
+BENCHES   := ota_dc ota_step strongarm switches sha resamp phasegen ra_loop sha_loop startup noise
 CROSSINGS := ss_1p08V_m40C ff_1p08V_85C tt_wcs_1p20V_27C tt_bcs_1p20V_27C
 
 LAYOUTS   := ra_caps
 RA_CELLS  := ota ra_caps ra_switches
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists rtl test converter engine engine-flow signoff setting-study resamp gain-sweep blocks crossings mismatch-blocks clean
+.PHONY: all netlists rtl test converter engine engine-flow signoff setting-study resamp bridge-delay gain-sweep blocks crossings mismatch-blocks clean
 .PHONY: layout layout-plot resamp-signoff ra-loop-schematic
 
 all: netlists rtl layout
@@ -113,6 +113,10 @@ resamp: all
 mismatch-blocks: all
 	signoff sim $(STUDIES) strongarm --corner tt_1p20V_27C --samples 10
 	signoff sim $(STUDIES) resamp_fast --corner tt_1p20V_27C --samples 10
+
+# dc_fast at CORNER with every engine output 1 ns late at its bridge
+bridge-delay: all
+	signoff sim $(STUDIES) dc_fast_bridge --corner $(CORNER)
 
 gain-sweep: all
 	tclsh scripts/gain_sweep.tcl

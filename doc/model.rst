@@ -39,9 +39,12 @@ mode.
    * - sha_gain, sha_offset
      - SHA gain and offset
      - SHA bench, gain_error_pct and offset_mv
-   * - cubic1, cubic2, noise
-     - Third-order term and input-referred noise
-     - Not taken, left at zero (section 6)
+   * - noise
+     - Noise added at every sampling instant (differential rms)
+     - Noise deck bench/noise.sp, the worst sampling instant (section 6)
+   * - cubic1, cubic2
+     - Third-order term
+     - Not taken, left at zero (section 7)
 
 2. Records
 ----------
@@ -146,7 +149,7 @@ machine. The other corners were not run as benches.
      - 1368 s
 
 The residue chain took 1062 s of ngspice CPU time in model_fast and 1269 s
-in model_slow, most of each bench. In slow mode the sine is at 0.725 MHz. Without noise in the model the SNDR is set by quantisation
+in model_slow, most of each bench. In slow mode the sine is at 0.725 MHz. The model of these runs had no noise, so the SNDR is set by quantisation
 and the residual code errors.
 
 The model part alone was also run at the gains and reference-gain splits
@@ -313,12 +316,78 @@ Each split gives a different INL for either sign (0.42 and 0.51 LSB for the
 gain split, 0.49 and 0.58 LSB for the reference-gain split). With q held at
 16/30 every case has missing codes (57 at g = 1.72, one at g = 1.86).
 
-6. What the model leaves out
+6. Noise
+--------
+
+The noise is an estimate for clocked circuits from ngspice's small-signal
+``.noise``, not a transient noise simulation. bench/noise.sp holds the
+configurations of ra_loop and sha_loop with their loops closed, at the
+mode's bias, and integrates from 1 MHz to 20 GHz the noise of the charge
+that a capacitor holds when its switch opens. The band starts at 1 MHz,
+because the autozero of every reset phase removes what moves more slowly
+than a few master cycles. Four figures come out of the deck, and
+``converter::held_noise`` combines them for each sampling instant as
+follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Instant
+     - Noise held
+   * - RA2 holds RA1 (or RA1 holds RA2)
+     - RA amplifying onto the next Cs, with that Cs's own sampling noise
+   * - RA1 holds the SHA
+     - SHA in hold onto RA1's Cs, with that Cs's own sampling noise
+   * - SHA holds the input
+     - SHA tracking, its own capacitors
+
+The model takes the worst of the three at every instant, which overstates
+the SHA's share. The noise deck alone (``signoff sim bench/blocks.toml
+noise``, schematic, full bias) gave the figures below, in uV differential
+rms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt_1p20V_27C
+     - ss_1p08V_m40C
+     - ff_1p32V_85C
+   * - RA amplifying, next Cs
+     - 402.3
+     - 281.6
+     - 549.3
+   * - RA sampling, own Cs
+     - 176.9
+     - 133.4
+     - 246.6
+   * - SHA in hold, RA1's Cs
+     - 214.3
+     - 149.3
+     - 321.5
+   * - SHA tracking, own capacitors
+     - 215.3
+     - 165.7
+     - 291.1
+   * - Worst instant (the model's noise)
+     - 439.5
+     - 311.6
+     - 602.1
+
+With 440 uV at every instant the model at the ss fast-mode gains of
+section 4 gives 46.9 dB SNDR and 0.51 LSB DNL, against 48.5 dB and 0.44 LSB
+without noise (scripts/model_run.tcl, same seed). The comparators' noise is
+not in the model: a StrongARM's noise is a property of its regeneration,
+which ``.noise`` does not reach, and the redundancy of the decisions
+absorbs a threshold error of several millivolts.
+
+7. What the model leaves out
 ----------------------------
 
-The benches leave the model's third-order terms and noise at zero, and the
-model has no SHA tracking distortion. The comparator threshold is the
+The benches leave the model's third-order terms at zero, and the model
+has no SHA tracking distortion and no comparator noise. The comparator threshold is the
 nominal StrongARM bench's for both comparators, and every parameter comes
-from runs without mismatch. The SNDR and SFDR above therefore show
-quantisation and the residual code errors only, and the signoff/pending row
-model_full lists what is still to be added.
+from runs without mismatch. The signoff/pending row model_full lists what
+is still to be added.

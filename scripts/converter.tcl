@@ -14,6 +14,14 @@ namespace eval converter {
     # sample at little cost in time points. RST_N is released after it.
     variable ramp    10e-9
     variable startup 0.5e-6
+
+    # Delay added to every engine output at its bridge, in seconds
+    variable bridge_delay 0
+
+    # Engine controls at the drivers' latches and the phase that each gates.
+    # A control latched in P2 acts in P1 and must move only while P1 is low,
+    # and the reverse.
+    variable controls {sha_q p1 cal_q p1 track_q p1 force_q p2 fd0_q p2}
 }
 
 proc converter::period {mode} {
@@ -78,7 +86,7 @@ proc converter::digest {root header netlist mode vdd vddd} {
     }
     foreach path [lsort [glob -directory $root spice/*.spice rtl/*.sv scripts/chain.tcl \
             scripts/converter.tcl scripts/measure.tcl scripts/spice.tcl \
-            bench/strongarm.sp bench/sha.sp]] {
+            bench/strongarm.sp bench/sha.sp bench/noise.sp]] {
         lappend parts [converter::read_file $path]
     }
     return [sha1::sha1 -hex [join $parts \x00]]
@@ -116,10 +124,13 @@ proc converter::block_parameters {root folder header netlist mode vdd vddd} {
 }
 
 proc converter::run_blocks {root folder header netlist mode vdd vddd} {
-    set decks {strongarm sha}
+    set decks {strongarm sha noise}
     set runs {}
     foreach name $decks {
         set body [spice::bench_body [file join $root bench $name.sp]]
+        if {$name eq "noise" && $mode eq "slow"} {
+            set body [string map {".param quarter=0" ".param quarter=1"} $body]
+        }
         set text [spice::wrap "$name block bench" [list $header $netlist] $body]
         set text [string map [list {$ROOT} $root] $text]
         lappend runs [spice::start $folder block_$name [converter::localised $root $text]]
@@ -133,6 +144,7 @@ proc converter::run_blocks {root folder header netlist mode vdd vddd} {
     set comparator [measure::figures [dict get $logs strongarm] {offset_lo_mv}]
     set sha [measure::figures [dict get $logs sha] {gain_error_pct offset_mv}]
     set vos [expr {[dict get $comparator offset_lo_mv] * 1e-3}]
+    lassign [converter::held_noise [dict get $logs noise]] noise noise_report
     set parameters [dict create \
             g1         [dict get $chain ra1 g] \
             g2         [dict get $chain ra2 g] \
@@ -143,9 +155,30 @@ proc converter::run_blocks {root folder header netlist mode vdd vddd} {
             vos1       $vos \
             vos2       $vos \
             sha_gain   [expr {1.0 - [dict get $sha gain_error_pct] / 100.0}] \
-            sha_offset [expr {[dict get $sha offset_mv] * 1e-3}]]
-    return [dict create parameters $parameters report [dict get $chain report] \
+            sha_offset [expr {[dict get $sha offset_mv] * 1e-3}] \
+            noise      $noise]
+    return [dict create parameters $parameters \
+            report [concat [dict get $chain report] $noise_report] \
             cpu_s [dict get $chain cpu_s]]
+}
+
+# The model draws one noise figure at every sampling instant, so it takes
+# the worst instant: RA2 holding RA1's output, RA1 holding the SHA's, or
+# the SHA holding the input. Each sums the driving stage's noise onto the
+# capacitor and the capacitor's own noise while it samples. Noise is in
+# volts, differential rms.
+proc converter::held_noise {log} {
+    set figures [measure::figures $log {noise_ra_amplify_uv noise_ra_sample_uv
+            noise_sha_hold_uv noise_sha_track_uv}]
+    dict with figures {}
+    set from_ra  [expr {hypot($noise_ra_amplify_uv, $noise_ra_sample_uv)}]
+    set from_sha [expr {hypot($noise_sha_hold_uv, $noise_ra_sample_uv)}]
+    set worst [expr {max($from_ra, $from_sha, $noise_sha_track_uv)}]
+    set report [list \
+        [format "noise_ra_held_uv  = %.1f" $from_ra] \
+        [format "noise_sha_held_uv = %.1f" $from_sha] \
+        [format "noise_input_uv    = %.1f" $noise_sha_track_uv]]
+    return [list [expr {$worst * 1e-6}] $report]
 }
 
 # ----------------------------------------------------------------------------
@@ -318,7 +351,7 @@ proc converter::sample_pwl {mode levels sign} {
 }
 
 proc converter::deck {root folder header netlist mode vdd vddd q_code levels calibration stop probes
-        {options ""} {linearize 1}} {
+        {options ""} {linearize 1} {raw_probes ""}} {
     set period [converter::period $mode]
     set high [expr {$period / 2 - 100e-12}]
     set slow [expr {$mode eq "slow" ? $vddd : 0}]
@@ -327,7 +360,8 @@ proc converter::deck {root folder header netlist mode vdd vddd q_code levels cal
     file link -symbolic $vvp [file join $root build rtl engine_cosim.vvp]
 
     set engine [converter::read_file [file join $root spice engine.spice]]
-    set engine [string map [list build/rtl/engine_cosim.vvp ./engine_cosim.vvp] $engine]
+    set engine [string map [list build/rtl/engine_cosim.vvp ./engine_cosim.vvp \
+            "bridge_delay=0" "bridge_delay=$converter::bridge_delay"] $engine]
 
     set lines [list "* amendgain_adc whole converter, $mode mode"]
     foreach file [list $header $netlist] {
@@ -393,12 +427,17 @@ proc converter::deck {root folder header netlist mode vdd vddd q_code levels cal
     # well would run the converter twice in batch mode, and the second run
     # finds the co-simulation already spent.
     set vectors [join [lmap name $probes {string cat v( $name )}] " "]
+    set raw [join [lmap name $raw_probes {string cat v( $name )}] " "]
     lappend lines "" ".control" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
-        "save $vectors i(vdda)" \
+        "save $vectors $raw i(vdda)" \
         "tran [expr {$period / 50}] $stop uic" \
         "rusage all" \
         "meas tran idda avg i(vdda) from=$from to=$to"
+    # Edges near a phase edge need the simulator's own time points
+    if {$raw ne ""} {
+        lappend lines "wrdata [file join $folder controls.txt] $raw"
+    }
     if {$linearize} {
         lappend lines "linearize $vectors"
     }
@@ -427,7 +466,12 @@ proc converter::transistor_codes {root folder header netlist mode vdd vddd q inp
             + ($converter::latency + 3) * $period}]
 
     set probes [list dvalid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 xdut.track]
-    set deck [converter::deck $root $folder $header $netlist $mode $vdd $vddd $q_code $levels $calibration $stop $probes]
+    set raw_probes {xdut.xcore.p1 xdut.xcore.p2}
+    foreach {control phase} $converter::controls {
+        lappend raw_probes xdut.xcore.xdrivers.$control
+    }
+    set deck [converter::deck $root $folder $header $netlist $mode $vdd $vddd $q_code $levels \
+            $calibration $stop $probes "" 1 $raw_probes]
     set log [spice::run $folder converter $deck]
 
     if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
@@ -451,7 +495,40 @@ proc converter::transistor_codes {root folder header netlist mode vdd vddd q inp
         }
         lappend codes [measure::decode_bits $bits $vddd]
     }
-    return [dict create codes $codes power_mw [expr {-$current * $vdd * 1e3}] cpu_s $cpu]
+    set margins [converter::control_margins [file join $folder controls.txt] $vddd \
+            [converter::track_start $mode 0]]
+    return [dict create codes $codes power_mw [expr {-$current * $vdd * 1e3}] cpu_s $cpu \
+            margins $margins]
+}
+
+# Worst margin of each engine control at the drivers against the phase that
+# it gates, in seconds, from the first track phase on. Reset and the first
+# slot's set-up move the controls while the phases start, so they are left
+# out.
+proc converter::control_margins {path vddd from} {
+    set columns [measure::read_columns $path]
+    set times [dict get $columns time]
+    set half [expr {$vddd / 2}]
+    set margins [dict create]
+    foreach {control phase} $converter::controls {
+        set pulses {}
+        foreach pulse [measure::pulses $times [dict get $columns v(xdut.xcore.$phase)] $half] {
+            if {[lindex $pulse 1] > $from} {
+                lappend pulses $pulse
+            }
+        }
+        set edges {}
+        foreach edge [measure::edges $times [dict get $columns v(xdut.xcore.xdrivers.$control)] $half] {
+            if {$edge > $from} {
+                lappend edges $edge
+            }
+        }
+        if {[catch {measure::phase_margin $edges $pulses} margin]} {
+            error "$control against $phase: $margin"
+        }
+        dict set margins $control $margin
+    }
+    return $margins
 }
 
 proc converter::indices {first count} {

@@ -1,9 +1,9 @@
 # ============================================================================
 # dc_bench.tcl -- whole converter on transistors with eight DC inputs
 # ============================================================================
-# Usage: tclsh scripts/dc_bench.tcl fast|slow  (run by signoff as a command
-# bench, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and the
-# corner's parameters)
+# Usage: tclsh scripts/dc_bench.tcl fast|slow ?-bridge-delay SECONDS?  (run
+# by signoff as a command bench, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
+# SIGNOFF_DIR and the corner's parameters)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
@@ -16,9 +16,17 @@ proc fail {message} {
     exit 1
 }
 
+set usage "usage: tclsh scripts/dc_bench.tcl fast|slow ?-bridge-delay SECONDS?"
 set mode [lindex $argv 0]
-if {[llength $argv] != 1 || $mode ni {fast slow}} {
-    fail "usage: tclsh scripts/dc_bench.tcl fast|slow"
+if {[llength $argv] ni {1 3} || $mode ni {fast slow}} {
+    fail $usage
+}
+if {[llength $argv] == 3} {
+    lassign [lrange $argv 1 end] option delay
+    if {$option ne "-bridge-delay" || ![string is double -strict $delay] || $delay < 0 || $delay > 5e-9} {
+        fail $usage
+    }
+    set converter::bridge_delay $delay
 }
 
 set started [clock milliseconds]
@@ -68,6 +76,15 @@ foreach code $codes value $measured expected $modelled {
 }
 puts [format "error_lsb       = %g" [measure::worst_distance $measured $codes]]
 puts [format "agree_lsb       = %g" [measure::worst_distance $measured $modelled]]
+set worst {}
+dict for {control margin} [dict get $transistors margins] {
+    puts [format "%-17s = %.3f" margin_${control}_ns [expr {$margin * 1e9}]]
+    if {$worst eq "" || $margin < $worst} {
+        set worst $margin
+    }
+}
+puts [format "control_margin_ns = %.3f" [expr {$worst * 1e9}]]
+puts [format "bridge_delay_ns = %.3f" [expr {$converter::bridge_delay * 1e9}]]
 puts [format "analog_power_mw = %.4f" [dict get $transistors power_mw]]
 puts [format "transient_cpu_s = %.1f" [dict get $transistors cpu_s]]
 puts [format "bench_wall_s    = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

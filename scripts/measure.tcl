@@ -359,6 +359,64 @@ proc measure::pair_strobes {tracks valids starts period latency} {
     return $strobes
 }
 
+# Crossing times of a waveform in either direction, interpolated linearly
+proc measure::edges {times levels threshold} {
+    measure::check_waveform $times $levels
+    set found {}
+    set previous_time  [lindex $times 0]
+    set previous_level [lindex $levels 0]
+    foreach time [lrange $times 1 end] level [lrange $levels 1 end] {
+        if {$time < $previous_time} {
+            error "waveform time runs backwards at $time"
+        }
+        if {($previous_level < $threshold) != ($level < $threshold)} {
+            lappend found [expr {$previous_time + ($threshold - $previous_level) \
+                    * ($time - $previous_time) / ($level - $previous_level)}]
+        }
+        set previous_time $time
+        set previous_level $level
+    }
+    return $found
+}
+
+# Worst margin of a control's edges against the high pulses of the phase
+# that it gates: the distance to the nearest phase edge, negative for an
+# edge inside a pulse. A control that never moves or a phase with no pulse
+# can't be judged.
+proc measure::phase_margin {edges pulses} {
+    if {![llength $edges]} {
+        error "the control never moves"
+    }
+    if {![llength $pulses]} {
+        error "the phase has no pulse"
+    }
+    set worst {}
+    foreach edge $edges {
+        if {![measure::finite $edge]} {
+            error "edge time $edge is not a number"
+        }
+        set nearest {}
+        set inside 0
+        foreach pulse $pulses {
+            lassign $pulse rise fall
+            if {$edge > $rise && $edge < $fall} {
+                set inside 1
+            }
+            foreach moment [list $rise $fall] {
+                set distance [expr {abs($edge - $moment)}]
+                if {$nearest eq "" || $distance < $nearest} {
+                    set nearest $distance
+                }
+            }
+        }
+        set margin [expr {$inside ? -$nearest : $nearest}]
+        if {$worst eq "" || $margin < $worst} {
+            set worst $margin
+        }
+    }
+    return $worst
+}
+
 # index of the pulse rising within tolerance of moment, or -1
 proc measure::pulse_at {pulses moment tolerance} {
     set index 0

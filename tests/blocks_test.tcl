@@ -27,13 +27,28 @@ fails_with digest_missing {cannot read*} {
     converter::digest $root $header [file join $cases no_such.spice] fast 1.2 1.2
 }
 
+# Noise of the worst sampling instant, from the noise deck's figures
+proc noise_log {amplify sample hold track} {
+    return "noise_ra_amplify_uv = $amplify\nnoise_ra_sample_uv = $sample\nnoise_sha_hold_uv = $hold\nnoise_sha_track_uv = $track\n"
+}
+check noise_ra_worst    {abs([lindex [converter::held_noise [noise_log 400 300 100 200]] 0] - 500e-6) < 1e-12}
+check noise_sha_worst   {abs([lindex [converter::held_noise [noise_log 100 300 400 200]] 0] - 500e-6) < 1e-12}
+check noise_track_worst {abs([lindex [converter::held_noise [noise_log 30 40 30 60]] 0] - 60e-6) < 1e-12}
+check noise_report      {[llength [lindex [converter::held_noise [noise_log 400 300 100 200]] 1]] == 3}
+fails_with noise_missing {no figure 'noise_sha_track_uv'*} {
+    converter::held_noise "noise_ra_amplify_uv = 1\nnoise_ra_sample_uv = 1\nnoise_sha_hold_uv = 1\n"
+}
+fails_with noise_garbled {no figure 'noise_ra_sample_uv'*} {
+    converter::held_noise [noise_log 400 x 100 200]
+}
+
 # Store: a kept file is read back, a garbled one stops the bench
 set scratch [file join $root build tests blocks]
 file delete -force $scratch
 file mkdir [file join $scratch build blocks]
 file copy [file join $root scripts] [file join $root spice] [file join $root rtl] $scratch
 file mkdir [file join $scratch bench]
-foreach deck {strongarm.sp sha.sp} {
+foreach deck {strongarm.sp sha.sp noise.sp} {
     file copy [file join $root bench $deck] [file join $scratch bench]
 }
 set store [file join $scratch build blocks [converter::digest $scratch $header \

@@ -77,6 +77,27 @@ check pulses_inverted {abs([lindex $found 0 0] - 20) < 1e-9 && abs([lindex $foun
 check pulses_open_end {[llength [measure::pulses {0 1 2} {0 0 1} 0.5]] == 0}
 fails pulses_backwards {measure::pulses {0 2 1} {0 1 0} 0.5}
 fails pulses_unequal   {measure::pulses {0 1 2} {0 1} 0.5}
+# Edges both ways, and control margins against the phase pulses above
+set edges [measure::edges $times $levels 0.5]
+check edges_all     {[llength $edges] == 4}
+check edges_times   {abs([lindex $edges 0] - 10) < 1e-9 && abs([lindex $edges 1] - 20) < 1e-9 \
+        && abs([lindex $edges 3] - 45) < 1e-9}
+check edges_open    {[llength [measure::edges {0 1 2} {0 0 1} 0.5]] == 1}
+fails edges_backwards {measure::edges {0 2 1} {0 1 0} 0.5}
+fails edges_unequal   {measure::edges {0 1 2} {0 1} 0.5}
+set phase {{10 20} {30 45}}
+# Between pulses, 3 from the fall at 20 and 4 from the rise at 30
+check margin_outside {abs([measure::phase_margin {23 26} $phase] - 3) < 1e-12}
+check margin_order   {abs([measure::phase_margin {26 23} $phase] - 3) < 1e-12}
+# Inside a pulse the margin is negative, and any such edge is the worst
+check margin_inside  {abs([measure::phase_margin {25 12} $phase] + 2) < 1e-12}
+check margin_inside2 {abs([measure::phase_margin {12 25} $phase] + 2) < 1e-12}
+check margin_deeper  {abs([measure::phase_margin {11 36} $phase] + 6) < 1e-12}
+check margin_after   {abs([measure::phase_margin {50} $phase] - 5) < 1e-12}
+check margin_before  {abs([measure::phase_margin {2} $phase] - 8) < 1e-12}
+fails margin_no_edges  {measure::phase_margin {} $phase}
+fails margin_no_pulses {measure::phase_margin {25} {}}
+fails margin_text      {measure::phase_margin {x} $phase}
 check level_middle {abs([measure::level_at {0 10} {0 1} 2.5] - 0.25) < 1e-12}
 check level_end    {[measure::level_at {0 10 20} {0 1 3} 20] == 3}
 fails level_outside {measure::level_at {0 10} {0 1} 11}
