@@ -14,7 +14,7 @@ BLOCKS    := bench/blocks.toml
 BENCHES   := ota_dc ota_step strongarm switches sha resamp phasegen ra_loop sha_loop startup
 CROSSINGS := ss_1p08V_m40C ff_1p08V_85C tt_wcs_1p20V_27C tt_bcs_1p20V_27C
 
-LAYOUTS   := ra_caps
+LAYOUTS   := ra_caps ota
 RA_CELLS  := ota ra_caps ra_switches
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
