@@ -53,8 +53,8 @@ array set device {
     MB2N {n 3    0.5  2 KBN  TBN     FPN}
     MB3P {n 3    0.5  2 JBP  TBP     VRP}
     MB3N {n 3    0.5  2 JBN  TBN     VRP}
-    M5P  {p 8    0.4  2 FPP  VDDA    VBP}
-    M5N  {p 8    0.4  2 FPN  VDDA    VBP}
+    M5P  {p 8    0.4  4 FPP  VDDA    VBP}
+    M5N  {p 8    0.4  4 FPN  VDDA    VBP}
     M7P  {p 5    0.4  2 FPP  VDDA    VRC}
     M7N  {p 5    0.4  2 FPN  VDDA    VRC}
     M6P  {p 5    0.25 3 OUTP FPP     GPP}
@@ -89,9 +89,9 @@ array set device {
 # channel above its row, so stubs of two rows never meet. A net that is in
 # more than one channel has a Metal4 trunk of its own column.
 
-set track_pitch 0.6
-set track_half  0.13
-set unit_gap    1.1
+set track_pitch 0.5
+set track_half  0.12
+set unit_gap    0.7
 set gate_reach  0.55
 set trunk_pitch 0.7
 
@@ -125,6 +125,13 @@ proc r {layer x1 y1 x2 y2} {
     global dry base
     if {$dry} return
     rect $layer $x1 [expr {$y1 + $base}] $x2 [expr {$y2 + $base}]
+}
+
+# Metal4 that trunks must pass by, as x and row
+set obstacles {}
+proc obstacle {x} {
+    global obstacles row_index
+    lappend obstacles [list $x $row_index]
 }
 
 proc terminal {net x y} {
@@ -322,7 +329,7 @@ proc plate_stack {x y} {
 
 proc mim_row {caps} {
     global count
-    set pitch 11.0
+    set pitch 10.2
     set x [expr {-($pitch * ([llength $caps] - 1)) / 2}]
     set y 3.8
     foreach cap $caps {
@@ -340,12 +347,14 @@ proc mim_row {caps} {
         r via5   [expr {$xt - 0.325}] [expr {$y - 0.33}] [expr {$xt + 0.325}] [expr {$y + 0.33}]
         plate_stack $xt $y
         terminal $top $xt $y
+        obstacle $xt
 
         # bottom plate
         set xb [expr {$x + $half + 1.1}]
         r metal5 [expr {$x + $half + 0.5}] [expr {$y - 0.5}] [expr {$xb + 0.4}] [expr {$y + 0.5}]
         plate_stack $xb $y
         terminal $bottom $xb $y
+        obstacle $xb
 
         set x [expr {$x + $pitch}]
     }
@@ -356,37 +365,63 @@ proc mim_row {caps} {
 # Floorplan, bottom row first
 # ----------------------------------------------------------------------------
 # P and N halves mirror about x = 0. Pairs, cascodes and loads interleave
-# their halves in ABBA order with a dummy at each end.
+# their halves in ABBA order with a dummy at each end, D in the patterns.
 
-set rows {
-    {mim_row {{5.7 OUTP CMSENSE} {6 VDDA GPP} {6 GNP VSS} {6 GNN VSS} {6 VDDA GPN} {5.7 OUTN CMSENSE}}}
-    {res_row}
-    {mos_row {A M2P B M2N a M1P b M1N} {D A B B A A B b a a b B A A B B A D}}
-    {mos_row {P M3P N M3N c M13} {D P N N P c P N N P D}}
-    {mos_row {P M4P N M4N} {D P N N P P N N P P N N P D}}
-    {mos_row {A M9P B M9N p M8P n M8N r M12 q M11 t M10P s M14 u M10N x M17P y M17N}
-        {D A B p r q n B A D t s u x y}}
-    {mos_row {a MA4P b MA5P t MB1P c MC2 T MB1N B MA5N A MA4N} {D a b t c T B A D}}
-    {mos_row {k MB2P j MB3P g MA6P h MA7P e MB8P f MB9P K MB2N J MB3N G MA6N H MA7N E MB8N F MB9N}
-        {k j j k g h e f F E H G K J J K}}
-    {mos_row {k MA2P j MA3P t MA1P e MA8P f MA9P c MC1 K MA2N J MA3N T MA1N E MA8N F MA9N}
-        {k j j k t e f c F E T K J J K}}
-    {mos_row {g MB6P h MB7P k MB4P j MB5P r M15 s M16 G MB6N H MB7N K MB4N J MB5N}
-        {g h h g k j r s J K G H H G}}
-    {mos_row {P M6P N M6N} {D P N N P P N N P P N N P D}}
-    {mos_row {s M7P S M7N A M5P B M5N} {D s S A B B A A B B A A B B A A B B A S s D}}
-}
-set first_pmos 8
+set rows {}
+
+# caps lowest, so that no trunk passes their plate stacks
+lappend rows {mim_row {{5.7 OUTP CMSENSE} {6 VDDA GPP} {6 GNP VSS}}}
+lappend rows {mim_row {{6 GNN VSS} {6 VDDA GPN} {5.7 OUTN CMSENSE}}}
+
+# sense dividers, P chain left and N chain right
+lappend rows {res_row}
+
+# input pair: full and quarter parts of both sides around one centre
+lappend rows {mos_row {A M2P B M2N a M1P b M1N} {D A B B A A B b a a b B A A B B A D}}
+
+# bias switches interleaved, the CMFB switch in the middle
+lappend rows {mos_row {P M3P N M3N c M13} {D P N N P c P N N P D}}
+
+# boosted cascodes interleaved
+lappend rows {mos_row {P M4P N M4N} {D P N N P P N N P P N N P D}}
+
+# CMFB pairs about the reference, then cascodes and sense switches
+lappend rows {mos_row {A M9P B M9N p M8P n M8N r M12 q M11 t M10P s M14 u M10N x M17P y M17N}
+    {D A B p r q n B A D t s u x y}}
+
+# booster sinks mirrored about their diode MC2
+lappend rows {mos_row {a MA4P b MA5P t MB1P c MC2 T MB1N B MA5N A MA4N} {D a b t c T B A D}}
+
+# booster B input pairs and booster A cascodes and mirrors, per side
+lappend rows {mos_row {k MB2P j MB3P g MA6P h MA7P e MB8P f MB9P K MB2N J MB3N G MA6N H MA7N E MB8N F MB9N}
+    {k j j k g h e f F E H G K J J K}}
+
+# booster A input pairs and tails, per side
+lappend rows {mos_row {k MA2P j MA3P t MA1P e MA8P f MA9P c MC1 K MA2N J MA3N T MA1N E MA8N F MA9N}
+    {k j j k t e f c F E T K J J K}}
+
+# booster B loads and mirrors, CMFB reference branch in the middle
+lappend rows {mos_row {g MB6P h MB7P k MB4P j MB5P r M15 s M16 G MB6N H MB7N K MB4N J MB5N}
+    {g h h g k j r s J K G H H G}}
+
+# PMOS cascodes interleaved
+lappend rows {mos_row {P M6P N M6N} {D P N N P P N N P P N N P D}}
+
+# loads interleaved, CMFB sources at the ends
+lappend rows {mos_row {s M7P S M7N A M5P B M5N} {D s S A B B A A B B A S s D}}
+set first_pmos 9
 
 # ----------------------------------------------------------------------------
 # Trunk columns
 # ----------------------------------------------------------------------------
 
 set channels {}
+set row_index 0
 foreach row $rows {
     set terms {}
     {*}$row
     lappend channels $terms
+    incr row_index
 }
 
 set xs {}
@@ -428,6 +463,10 @@ foreach item [lsort -integer -decreasing -index 3 $order] {
         foreach other $taken {
             lassign $other oslot olo ohi
             if {$oslot == $slot && $olo <= $hi && $ohi >= $lo} { set free 0; break }
+        }
+        foreach other $obstacles {
+            lassign $other ox orow
+            if {$orow > $lo && $orow <= $hi && abs($ox - $slot * $trunk_pitch) < 0.7} { set free 0; break }
         }
         if {$free} break
     }
