@@ -118,25 +118,32 @@ proc mos_cell {kind w l nf} {
 
 set dry   1
 set base  0.0
+set shift 0.0
 set terms {}
 set count 0
 
 proc r {layer x1 y1 x2 y2} {
-    global dry base
+    global dry base shift
     if {$dry} return
-    rect $layer $x1 [expr {$y1 + $base}] $x2 [expr {$y2 + $base}]
+    rect $layer [expr {$x1 + $shift}] [expr {$y1 + $base}] [expr {$x2 + $shift}] [expr {$y2 + $base}]
+}
+
+proc put {cell name x y} {
+    global dry base shift
+    if {$dry} return
+    place $cell $name [expr {$x + $shift}] [expr {$y + $base}]
 }
 
 # Metal4 that trunks must pass by, as x and row
 set obstacles {}
 proc obstacle {x} {
-    global obstacles row_index
-    lappend obstacles [list $x $row_index]
+    global obstacles row_index shift
+    lappend obstacles [list [expr {$x + $shift}] $row_index]
 }
 
 proc terminal {net x y} {
-    global terms base
-    lappend terms [list $net $x [expr {$y + $base}]]
+    global terms base shift
+    lappend terms [list $net [expr {$x + $shift}] [expr {$y + $base}]]
 }
 
 proc via_pad {via x y {half 0.1}} {
@@ -197,8 +204,7 @@ proc mos_row {legend pattern} {
         set cx [expr {$x + $nf * $pitch / 2}]
         set cy [expr {$y0 + $w / 2.0 + 0.095}]
         if {!$::dry} {
-            place [mos_cell $kind $w $l $nf] [format "%s_%d" $name [incr count]] \
-                $cx [expr {$cy + $::base}]
+            put [mos_cell $kind $w $l $nf] [format "%s_%d" $name [incr count]] $cx $cy
         }
 
         # source and drain columns
@@ -281,8 +287,8 @@ proc res_chain {cx nets} {
     set cy [expr {1.3 + 0.4 + $res_length / 2}]
     if {!$::dry} {
         set cell [magic::gencell_makecell sg13g2::rhigh w 0.5 l $res_length nx $segments bar 0 guard 0]
-        place $cell R_[incr count] $cx [expr {$cy + $::base}]
-        place $res_marks R_[incr count] $cx [expr {$cy + $::base}]
+        put $cell R_[incr count] $cx $cy
+        put $res_marks R_[incr count] $cx $cy
     }
     set pad [expr {$res_length / 2 + 0.24}]
     for {set i 0} {$i < $segments - 1} {incr i} {
@@ -336,7 +342,7 @@ proc mim_row {caps} {
         lassign $cap w top bottom
         set half [expr {$w / 2.0}]
         if {!$::dry} {
-            place [magic::gencell_makecell sg13g2::cap_cmim w $w l $w] C_[incr count] $x [expr {$y + $::base}]
+            put [magic::gencell_makecell sg13g2::cap_cmim w $w l $w] C_[incr count] $x $y
         }
         r metal6 [expr {$x - $half + 0.2}] [expr {$y - $half + 0.2}] [expr {$x + $half - 0.2}] [expr {$y + $half - 0.2}]
 
@@ -362,6 +368,37 @@ proc mim_row {caps} {
 }
 
 # ----------------------------------------------------------------------------
+# Two rows side by side
+# ----------------------------------------------------------------------------
+# Narrow rows share one channel, each centred on its own axis.
+
+proc extent {row} {
+    global dry terms shift obstacles
+    set saved [list $dry $terms $shift $obstacles]
+    set dry 1
+    set terms {}
+    set shift 0.0
+    {*}$row
+    set xs [lmap term $terms {lindex $term 1}]
+    lassign $saved dry terms shift obstacles
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+proc beside {left right} {
+    global shift
+    lassign [extent $left] l1 l2
+    lassign [extent $right] r1 r2
+    set gap   2.0
+    set total [expr {$l2 - $l1 + $gap + $r2 - $r1}]
+    set shift [expr {-$total / 2 - $l1}]
+    set top   [{*}$left]
+    set shift [expr {$shift + $l2 + $gap - $r1}]
+    set top   [expr {max($top, [{*}$right])}]
+    set shift 0.0
+    return $top
+}
+
+# ----------------------------------------------------------------------------
 # Floorplan, bottom row first
 # ----------------------------------------------------------------------------
 # P and N halves mirror about x = 0. Pairs, cascodes and loads interleave
@@ -379,11 +416,11 @@ lappend rows {res_row}
 # input pair: full and quarter parts of both sides around one centre
 lappend rows {mos_row {A M2P B M2N a M1P b M1N} {D A B B A A B b a a b B A A B B A D}}
 
-# bias switches interleaved, the CMFB switch in the middle
-lappend rows {mos_row {P M3P N M3N c M13} {D P N N P c P N N P D}}
-
-# boosted cascodes interleaved
-lappend rows {mos_row {P M4P N M4N} {D P N N P P N N P P N N P D}}
+# bias switches interleaved, the CMFB switch in the middle, and boosted
+# cascodes interleaved
+lappend rows {beside
+    {mos_row {P M3P N M3N c M13} {D P N N P c P N N P D}}
+    {mos_row {P M4P N M4N} {D P N N P P N N P P N N P D}}}
 
 # CMFB pairs about the reference, then cascodes and sense switches
 lappend rows {mos_row {A M9P B M9N p M8P n M8N r M12 q M11 t M10P s M14 u M10N x M17P y M17N}
@@ -409,7 +446,7 @@ lappend rows {mos_row {P M6P N M6N} {D P N N P P N N P P N N P D}}
 
 # loads interleaved, CMFB sources at the ends
 lappend rows {mos_row {s M7P S M7N A M5P B M5N} {D s S A B B A A B B A S s D}}
-set first_pmos 9
+set first_pmos 8
 
 # ----------------------------------------------------------------------------
 # Trunk columns
