@@ -165,13 +165,12 @@ proc tap_strip {kind x1 x2 y} {
 # ----------------------------------------------------------------------------
 # MOS row
 # ----------------------------------------------------------------------------
-# legend maps a pattern letter to a device; D is a dummy of the row's
-# first device, shorted to the rail. Units stand on a common diffusion
-# base 1.3 um over the row origin and are centred on x = 0.
+# The legend maps pattern letters to devices. D is a dummy the size of the
+# unit after the first D, shorted to the rail. Units stand on a common
+# diffusion base 1.3 um over the row origin and are centred on x = 0.
 
 proc mos_row {legend pattern} {
     global device unit_gap gate_reach count
-    set kinds {}
     set units {}
     foreach letter $pattern {
         if {$letter eq "D"} {
@@ -278,6 +277,8 @@ proc marks_cell {name half_x half_y} {
 # poly of the chain grown by 0.18
 set res_marks [marks_cell ota_rhigh_marks \
     [expr {($res_count - 1) / 2.0 * $res_pitch + 0.25 + 0.18}] [expr {$res_length / 2 + 0.43 + 0.18}]]
+
+# the GDS read leaves its own cell current
 load ota -silent
 
 proc res_chain {cx nets} {
@@ -322,8 +323,8 @@ proc res_row {} {
 # ----------------------------------------------------------------------------
 # MIM row
 # ----------------------------------------------------------------------------
-# Top plates reach a TopVia1 stack on the left of their unit, bottom plates
-# a Via4 stack on the right; both drop to Metal2 stubs.
+# Top plates reach a TopVia1 stack on the left of their unit and bottom
+# plates a Via4 stack on the right. Both stacks end in Metal2 stubs.
 
 proc plate_stack {x y} {
     r metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
@@ -406,7 +407,7 @@ proc beside {left right} {
 
 set rows {}
 
-# caps lowest, so that no trunk passes their plate stacks
+# MIM caps, P side left
 lappend rows {mim_row {{5.7 OUTP CMSENSE} {6 VDDA GPP} {6 GNP VSS}}}
 lappend rows {mim_row {{6 GNN VSS} {6 VDDA GPN} {5.7 OUTN CMSENSE}}}
 
@@ -481,13 +482,18 @@ foreach channel $channels {
     incr index
 }
 
-# Longest trunks pick their column first, nearest the mean of their pins
+# Ports run on to the top edge, which counts as one more channel
+set ports {VDDA VSS INP INN OUTP OUTN CMREF CMSENSE CMIN VBP VBN VCP VCN FULL VRN VRP}
+set edge  [llength $rows]
+
+# Longest trunks pick their column first, nearest the mean of their terminals
 set trunks [dict create]
 set taken {}
 set order {}
 dict for {net members} $span {
     set lo [tcl::mathfunc::min {*}$members]
     set hi [tcl::mathfunc::max {*}$members]
+    if {$net in $ports} { set hi $edge }
     if {$lo != $hi} { lappend order [list $net $lo $hi [expr {$hi - $lo}]] }
 }
 foreach item [lsort -integer -decreasing -index 3 $order] {
@@ -585,7 +591,7 @@ rect nwell [expr {$xmin - 2.0}] $well_bottom [expr {$xmax + 2.0}] [expr {$height
 dict for {net trunk} $trunks {
     lassign $trunk tx lo hi
     set ylo [dict get $track_of $net $lo]
-    set yhi [dict get $track_of $net $hi]
+    set yhi [expr {$hi == $edge ? $height - 0.15 : [dict get $track_of $net $hi]}]
     rect metal4 [expr {$tx - $track_half}] [expr {$ylo - 0.15}] [expr {$tx + $track_half}] [expr {$yhi + 0.15}]
     dict for {channel ty} [dict get $track_of $net] {
         rect via3 [expr {$tx - 0.1}] [expr {$ty - 0.1}] [expr {$tx + 0.1}] [expr {$ty + 0.1}]
@@ -595,22 +601,16 @@ dict for {net trunk} $trunks {
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-# On the top end of the trunk, or on the track of a one-channel net. VBN
-# feeds no device here and gets a pin of its own.
+# On the top end of each port's trunk. VBN feeds no device here and gets a
+# pin of its own at the left.
 
-set ports {VDDA VSS INP INN OUTP OUTN CMREF CMSENSE CMIN VBP VBN VCP VCN FULL VRN VRP}
 foreach net $ports {
     if {[dict exists $trunks $net]} {
-        lassign [dict get $trunks $net] tx lo hi
-        set yhi [dict get $track_of $net $hi]
-        pin $net metal4 [expr {$tx - $track_half}] [expr {$yhi - 0.45}] [expr {$tx + $track_half}] [expr {$yhi + 0.15}]
-    } elseif {[dict exists $track_of $net]} {
-        dict for {channel ty} [dict get $track_of $net] break
-        set x [lindex [dict get $sum $net] 0]
-        pin $net metal3 [expr {$x - 0.3}] [expr {$ty - $track_half}] [expr {$x + 0.3}] [expr {$ty + $track_half}]
+        set tx [lindex [dict get $trunks $net] 0]
     } else {
-        pin $net metal3 [expr {$xmin - 1.0}] [expr {$height + 0.5}] [expr {$xmin - 0.4}] [expr {$height + 0.76}]
+        set tx [expr {$xmin - 1.0}]
     }
+    pin $net metal4 [expr {$tx - $track_half}] [expr {$height - 0.75}] [expr {$tx + $track_half}] $height
 }
 
 finish ota
