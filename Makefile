@@ -19,7 +19,7 @@ RA_CELLS  := ota ra_caps ra_switches
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists rtl test converter engine engine-flow signoff setting-study resamp gain-sweep blocks crossings mismatch-blocks clean
-.PHONY: layout layout-plot resamp-signoff ra-loop-schematic
+.PHONY: layout layout-plot resamp-signoff ra-loop-schematic datasheet-plots
 
 all: netlists rtl layout
 
@@ -117,6 +117,11 @@ mismatch-blocks: all
 gain-sweep: all
 	tclsh scripts/gain_sweep.tcl
 
+# The model's curves in the datasheet, drawn by gnuplot. The PNGs in doc/
+# are committed with this rule.
+datasheet-plots:
+	tclsh scripts/datasheet_plots.tcl
+
 # Every block bench at CORNER, and at the crossings of the specification's
 # ranges. A bench that misses a row or fails is named at the end, after
 # the others have run, and the target fails.
@@ -136,3 +141,4 @@ crossings: all
 
 clean:
 	rm -rf build/netlist build/rtl build/signoff build/model build/blocks build/layout build/lvs build/engine_bench build/engine_flow build/engine_flow.lock
+	rm -rf build/datasheet

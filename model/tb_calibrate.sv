@@ -30,7 +30,7 @@ module tb_calibrate;
     int     sine_cycles;
     real    ramp_low, ramp_high;
     real    sine_amplitude;
-    string  ramp_file, sine_file, uncal_file;
+    string  ramp_file, sine_file, uncal_file, trace_file;
 
     initial begin
         samples     = 40000;
@@ -58,6 +58,7 @@ module tb_calibrate;
         ramp_file      = "";
         sine_file      = "";
         uncal_file     = "";
+        trace_file     = "";
         void'($value$plusargs("ramp_samples=%d", ramp_samples));
         void'($value$plusargs("sine_samples=%d", sine_samples));
         void'($value$plusargs("sine_cycles=%d", sine_cycles));
@@ -65,6 +66,7 @@ module tb_calibrate;
         void'($value$plusargs("ramp_file=%s", ramp_file));
         void'($value$plusargs("sine_file=%s", sine_file));
         void'($value$plusargs("uncal_file=%s", uncal_file));
+        void'($value$plusargs("trace_file=%s", trace_file));
     end
 
     // ------------------------------------------------------------------------
@@ -280,6 +282,7 @@ module tb_calibrate;
     real q_trace[];
     real q_final, q_sum, q_mean;
     int  mean_count, last_out, result;
+    int  trace_fd;
 
     initial begin
         rst_n  = 1'b0;
@@ -304,12 +307,21 @@ module tb_calibrate;
         end
 
         // calibration, with a slow full-scale sine on the input
+        trace_fd = 0;
+        if (trace_file != "") begin
+            trace_fd = $fopen(trace_file, "w");
+            if (trace_fd == 0) begin
+                $display("error: cannot write %s", trace_file);
+                $finish;
+            end
+        end
         stimulus   = STIMULUS_SLOW;
         q_sum      = 0.0;
         mean_count = 0;
         for (int n = 0; n * TRACE < samples; n++) begin
             wait_samples(TRACE);
             q_trace[n] = g_out / 65536.0;
+            if (trace_fd) $fdisplay(trace_fd, "%0d %.6f", (n + 1) * TRACE, q_trace[n]);
             if ((n + 1) * TRACE > samples * 3 / 4) begin
                 q_sum += q_trace[n];
                 mean_count++;
@@ -317,6 +329,7 @@ module tb_calibrate;
             if ((n + 1) % (1000 / TRACE) == 0)
                 $display("after %0d samples q = %.6f", (n + 1) * TRACE, q_trace[n]);
         end
+        if (trace_fd) $fclose(trace_fd);
         stimulus = STIMULUS_HELD;
         q_final  = g_out / 65536.0;
         q_mean   = q_sum / mean_count;

@@ -28,7 +28,7 @@ proc model_run::usage {} {
     set names [join [lmap name $parameters {string cat "-$name V"}] " "]
     return "usage: tclsh scripts/model_run.tcl -mode fast|slow ?$names?\
             ?-samples N? ?-seed N? ?-pairs 0|1? ?-codes {C ...}? ?-build DIR? ?-parse LOG?\
-            ?-ramp N? ?-sine N -cycles N?"
+            ?-ramp N? ?-sine N -cycles N? ?-trace 0|1?"
 }
 
 proc model_run::options {argv} {
@@ -37,7 +37,7 @@ proc model_run::options {argv} {
     variable build
     set settings [dict create mode "" samples 40000 seed 12345 pairs 0 \
             codes $default_codes build $build parse "" values [dict create] \
-            ramp 0 sine 0 cycles 0]
+            ramp 0 sine 0 cycles 0 trace 0]
     if {[llength $argv] % 2} {
         fail "options come in pairs\n[usage]"
     }
@@ -51,7 +51,7 @@ proc model_run::options {argv} {
                 fail "-$name needs a number, got '$value'"
             }
             dict set settings values $name $value
-        } elseif {$name in {samples seed pairs ramp sine cycles}} {
+        } elseif {$name in {samples seed pairs ramp sine cycles trace}} {
             if {![string is integer -strict $value] || $value < 0} {
                 fail "-$name needs a whole number, got '$value'"
             }
@@ -112,7 +112,7 @@ proc model_run::execute {settings} {
 
     # records for the linearity figures, removed first so that a run that
     # stops early leaves none behind
-    foreach {name file} {ramp ramp_file sine sine_file uncal uncal_file} {
+    foreach name {ramp sine uncal trace} {
         file delete [file join $folder $name.txt]
     }
     if {[dict get $settings ramp]} {
@@ -122,6 +122,10 @@ proc model_run::execute {settings} {
     if {[dict get $settings sine]} {
         lappend plusargs +sine_samples=[dict get $settings sine] +sine_cycles=[dict get $settings cycles] \
                 +sine_file=[file join $folder sine.txt]
+    }
+
+    if {[dict get $settings trace]} {
+        lappend plusargs +trace_file=[file join $folder trace.txt]
     }
 
     set log [file join $folder model_run.log]

@@ -192,6 +192,7 @@ flow works in `build/engine_flow`. The following targets run outside CI.
 | `make blocks` | Runs every block bench at `CORNER` (`bench/blocks.toml`) |
 | `make crossings` | Runs every block bench at the crossings of the specification's ranges (`doc/crossings.rst`) |
 | `make gain-sweep` | Runs the model with g forced from 1.72 to 1.86 and with the budgets' splits (`doc/model.rst`) |
+| `make datasheet-plots` | Runs the model at tt in fast mode and draws the datasheet's curves into `doc/` with gnuplot, which CI does not need |
 
 ## 6. Model figures
 
@@ -271,5 +272,6 @@ The following table lists the folders.
 | `signoff/` | Sign-off configurations of the converter and of the drawn residue amplifier, their locked limits and the pending list |
 | `tests/` | Tests, with written inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | Design review, design failures, the choice of simulator setting, the model, the crossings and the layout plot |
+| `doc/datasheet.rst` | Datasheet of the macro: pins, timing, both modes at every corner, power, area, the model's curves and the open items |
 | `layout/` | Magic Tcl scripts of the drawn residue amplifier cells and the script of their plots |
 
