@@ -684,6 +684,9 @@ size from ``signoff run signoff/resamp.toml`` (README, section 7).
      - 0 errors
      - match
 
+The layout plot below is drawn from the Magic layout by ``make layout-plot``
+in KLayout.
+
 .. image:: ra_caps.png
    :alt: Layout of the ra_caps capacitor array
 
