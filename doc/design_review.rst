@@ -45,10 +45,15 @@ of the first cut and of the revised plan in section 3.
        the opposite phase. P1 controls are registered on the falling edge of
        CLK and P2 controls on the rising edge (see C3).
      - Engine tests (make test): every control on its edge over 100 patterns.
-       The engine alone in ngspice (bench/engine_cosim.sp) gives the same
-       code at 0 and 1 ns of bridge delay. The whole-converter run at 0 and
-       1 ns and the measurement of each control at the drivers against its
-       phase are not run yet (pending).
+       dc_fast measures every control at the drivers' latches (SHA, CAL and
+       TRACK against P1, FORCE and FD0 against P2) and prints the worst
+       distance of its edges from that phase's edges, which the project's
+       row control_margin_fast holds above zero. ``signoff sim`` of dc_fast
+       on the schematics: 0.614, 0.984 and 0.430 ns at tt_1p20V_27C,
+       ss_1p08V_m40C and ff_1p32V_85C, with every edge outside its phase.
+       ``make bridge-delay`` (dc_fast with every engine output 1 ns late) at
+       tt_1p20V_27C gives the same eight codes as dc_fast at no delay (16,
+       49, 81, 112, 143, 175, 207, 238) and a margin of 0.622 ns.
    * - R3
      - The residue budget left out the op-amp offset and the calibration
        conversion with d0 forced against the dither's sign.

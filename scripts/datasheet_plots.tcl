@@ -19,8 +19,10 @@ proc fail {message} {
 # ----------------------------------------------------------------------------
 # From `signoff sim signoff/amendgain_adc.toml model_fast --corner
 # tt_1p20V_27C` on the schematics, at the full precision that the bench keeps
-# in build/blocks, so that this run gives the bench's figures. The model's
-# noise and third-order terms stay at zero, as in that bench.
+# in build/blocks. The noise is the worst sampling instant of the noise deck
+# at full bias (`signoff sim bench/blocks.toml noise --corner tt_1p20V_27C`),
+# as converter::held_noise combines it. The third-order terms stay at zero,
+# as in the bench.
 
 set parameters {
     g1          1.8412833609305173
@@ -33,6 +35,7 @@ set parameters {
     vos2        2.01102e-4
     sha_gain    0.99804124
     sha_offset  4.04757e-5
+    noise       4.39496e-4
 }
 
 # ----------------------------------------------------------------------------

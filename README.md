@@ -223,19 +223,31 @@ loads, and the four loop margins of ra_loop with every drawn cell extracted.
 `make ra-loop-schematic` prints the same margins on the schematics at the
 three corners.
 
-The capacitor array ra_caps is drawn. Its 122 cap_cmim units (3.8 um
+The three leaves are drawn, and ra_core, which joins them, is not. Its 122 cap_cmim units (3.8 um
 square, and 3.82 um for the Cf units) form a 9 by 15 pattern inside a ring
 of dummies. Every capacitor
 (Cs, Cr and Cf of each side) has its centroid exactly at the array centre,
 which `tests/layout_test.tcl` checks. The top plates reach TopMetal1 lines
 between the rows, XP and XN in turn, and the bottom plates reach Metal3
-tracks under their own row. The following table gives the drawn cells.
+tracks under their own row.
+
+The op-amp's P and N halves mirror about its centre. The input pair, the
+switches, the cascodes and the loads interleave the two sides in ABBA order
+with a shorted dummy at each end of a row, and each common-mode sense
+divider is a chain of 28 rhigh segments. Magic writes rhigh without its
+EXTBlock and nSD marks, so `layout/ota.tcl` writes those two marks as a
+small GDS cell and reads it back. The switch cell is one row over a Metal2
+channel, with the negative half drawn from the positive half's lists
+mirrored about the SHORT switch in the middle, so both sides see the same
+junctions and charge injection. The following table gives the drawn cells,
+as `make layout` and the last `signoff run signoff/resamp.toml` report
+them.
 
 | Cell | Script | Size | Area | DRC | LVS |
 |---|---|---|---|---|---|
 | ra_caps | `layout/ra_caps.tcl` | 138.3 um x 95.8 um | 13 251 um2 | 0 errors | match |
-| ota | not drawn yet | | | | |
-| ra_switches | not drawn yet | | | | |
+| ota | `layout/ota.tcl` | 61.2 um x 145.9 um | 8 935 um2 | 0 errors | match |
+| ra_switches | `layout/ra_switches.tcl` | 200.2 um x 18.6 um | 3 723 um2 | 0 errors | match |
 | ra_core | not drawn yet (`spice/ra_core.spice` holds its netlist) | | | | |
 
 ![ra_caps layout](doc/ra_caps.png)
