@@ -13,6 +13,9 @@
 * degrees. The pair's own common-mode feedback through the capacitors keeps
 * the CMFB loop there, so its peak gain is printed too.
 
+* 1 Tohm from every node lets the operating point start where a drawn
+* resistor chain leaves the first matrix singular.
+.option rshunt=1e12
 vdda   vdda   0 {vdd}
 vddd   vddd   0 {vddd}
 vcms   vcms   0 0.6

@@ -311,6 +311,21 @@ signoff/resamp.toml``.
    is not known yet. Shorter or wider-spaced output tracks, and schematic
    wire loads raised to the extracted figures, are the next steps.
 
+5.5 ra_loop without an operating point on the drawn op-amp (open)
+   With the op-amp, the array and the switches all extracted, ra_loop at
+   tt_1p20V_27C reported a singular matrix at two inner nodes of the op-amp's
+   common-mode sense chains, which the layout draws as 28 rhigh segments in
+   series, and reached its operating point only by gmin stepping. The bench
+   voids any run with a singular matrix, so the rows gave no value. A 1 Tohm
+   shunt from every node (``.option rshunt=1e12`` in bench/ra_loop.sp)
+   removes the singular matrix at tt, where the margins are 88.5 and
+   84.6 degrees at full and quarter bias (``signoff sim
+   signoff/resamp.toml ra_loop``). At ss_1p08V_m40C gmin and source
+   stepping both fail and no operating point is found, although the same
+   deck converges on the schematics. A divider drawn as fewer, longer
+   segments, or node sets for the op-amp's outputs in the deck, are the
+   next steps.
+
 6. Calibration engine
 ---------------------
 
