@@ -297,10 +297,12 @@ source, as the following table defines.
        the residue amplifier from their schematics. For the engine, the
        routed design after extraction in the OpenROAD flow
 
-Noise is not in the model yet (section 8, model_full). The model's noise
-term is zero, so its SNDR and SFDR show quantisation and residual code
-errors only, and no noise figure of the converter is recorded. The model
-has no SHA tracking distortion and no mismatch either.
+The model adds noise at every sampling instant, the worst instant's figure
+from ngspice's ``.noise`` of the residue amplifier and the SHA in each
+phase at the bench's corner and mode (bench/noise.sp). This is an estimate
+for clocked circuits from their small-signal noise, not a transient noise
+simulation. The model has no SHA tracking distortion, no comparator noise
+and no mismatch (section 8, model_full).
 
 4.2 Fast mode
 ~~~~~~~~~~~~~
@@ -556,9 +558,9 @@ at a 25 ns clock.
      - routed engine, extracted
      - 9.12 ns / 0.079 ns
 
-The drawn residue amplifier has a sign-off configuration of its own, whose
-margin rows are not judged while the op-amp and the switches have no layout.
-Its margins with the capacitor array extracted are given in section 8.
+The drawn residue amplifier has a sign-off configuration of its own. With
+its three leaves extracted, ra_loop gives margins at tt and ff, and no
+operating point at ss, so its rows stay open (section 8).
 
 4.5 Model parameters at the typical corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -567,8 +569,9 @@ The block parameters that the model takes in fast mode at tt_1p20V_27C are
 given in the following table. They were printed by one run of
 ``signoff sim signoff/amendgain_adc.toml model_fast --corner tt_1p20V_27C``
 on this version, from the schematics' residue chain, StrongARM bench and SHA
-bench, and they are the parameters of the curves in section 7. The noise
-and third-order terms stay at zero.
+bench. That run came before the model took its noise from the noise deck,
+so its noise and third-order terms are zero. The curves in section 7 use
+these parameters with the noise of the noise deck at tt added.
 
 .. list-table::
    :header-rows: 1
@@ -600,8 +603,9 @@ and third-order terms stay at zero.
      - SHA bench
    * - cubic1, cubic2, noise
      - Third-order terms and input-referred noise
-     - 0
-     - Not fed yet (section 8, model_full)
+     - 0 (noise 439.5 uV in section 7)
+     - Third-order terms not fed (section 8, model_full). Noise from
+       bench/noise.sp
 
 Voltages are passed in volts (for example ``+off1_fast=5.16e-5``).
 
@@ -662,12 +666,17 @@ nothing from VDDD.
 6. Area
 -------
 
-Of the macro only the capacitor array of the residue amplifier (ra_caps) is
-drawn, in Magic from the kit's device generators. Its 122 cap_cmim units
+Of the macro the three leaves of the residue amplifier are drawn, in Magic
+from the kit's device generators: the op-amp (ota), the capacitor array
+(ra_caps) and the switch cell (ra_switches). The array's 122 cap_cmim units
 (3.8 um square, 3.82 um for the Cf units) form a 9 by 15 common-centroid
 pattern inside a ring of dummies, and every capacitor (Cs, Cr and Cf of each
-side) has its centroid at the array centre. The following table gives its
-size from ``signoff run signoff/resamp.toml`` (README, section 7).
+side) has its centroid at the array centre. The op-amp's halves mirror
+about its centre with the pair, switches, cascodes and loads interleaved in
+ABBA order, and the switch cell's halves mirror about its middle. The
+following table gives their sizes from ``make layout`` and ``signoff run
+signoff/resamp.toml`` (README, section 7). ra_core, which joins them, is not
+drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -678,9 +687,19 @@ size from ``signoff run signoff/resamp.toml`` (README, section 7).
      - Area
      - DRC
      - LVS
+   * - ota
+     - 61.2 um x 145.9 um
+     - 8 935 um²
+     - 0 errors
+     - match
    * - ra_caps
      - 138.3 um x 95.8 um
      - 13 251 um²
+     - 0 errors
+     - match
+   * - ra_switches
+     - 200.2 um x 18.6 um
+     - 3 723 um²
      - 0 errors
      - match
 
@@ -690,9 +709,9 @@ in KLayout.
 .. image:: ra_caps.png
    :alt: Layout of the ra_caps capacitor array
 
-The macro as a whole is not drawn yet. The op-amp, the switches, the SHA,
-the comparators, the bias, the phase generator, the drivers and the
-floorplan have no layout, so the area of the macro is not known. The engine
+The macro as a whole is not drawn yet. ra_core, the SHA, the comparators,
+the bias, the phase generator, the drivers and the floorplan have no
+layout, so the area of the macro is not known. The engine
 alone, routed by the stock OpenROAD flow in ``make engine-flow``, has
 6,204 cells with 75,100 um² of cell area on a core of 186,600 um², far over
 the aim of about 2,500 cells (section 8, engine_cells).
@@ -701,16 +720,15 @@ the aim of about 2,500 cells (section 8, engine_cells).
 ---------
 
 The curves below are from the model in fast mode at tt_1p20V_27C, with the
-block parameters of section 4.5, made by ``make datasheet-plots``
+block parameters of section 4.5 and a noise of 439.5 uV rms at every
+sampling instant (the model, section 6), made by ``make datasheet-plots``
 (scripts/datasheet_plots.tcl, which also writes their data to
 build/datasheet). The PNGs are generated files, committed with that target.
 The run calibrates on 40,000 samples of a slow full-scale sine with dither
 seed 12345, then records a 65,536-sample ramp over -0.45 to +0.45 V (about
 230 hits a code) and a coherent sine of 1781 cycles in 4096 samples,
 0.38 V in amplitude (2.899 MHz), as the model_fast bench does. That run
-gave the figures in the following table. They are the figures that the
-model_fast bench printed in the run of section 4.5, and they equal those of
-the ``.ci/run`` at tt in section 4.2 to the digits given there.
+gave the figures in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -723,22 +741,22 @@ the ``.ci/run`` at tt in section 4.2 to the digits given there.
      - 1.8409
      -
    * - g after 10,000 samples from its final value
-     - 0.025 %
+     - 0.011 %
      - at most 0.1 %
    * - Calibrated INL
-     - 0.344 LSB
+     - 0.401 LSB
      - at most 0.75 LSB
    * - Calibrated DNL
-     - 0.472 LSB
+     - 0.511 LSB
      - at most 0.75 LSB
    * - SNDR, 2.899 MHz
-     - 48.59 dB
+     - 46.84 dB
      - at least 44 dB
    * - SFDR, 2.899 MHz
-     - 66.26 dB
+     - 66.84 dB
      - at least 60 dB
    * - INL with q held at 16/30
-     - 2.02 LSB
+     - 2.01 LSB
      - printed only
 
 The calibrated DNL and INL against code are shown below. INL is the error of
@@ -749,8 +767,10 @@ transitions.
    :alt: Calibrated DNL and INL against code, model, fast mode, tt
 
 The spectrum of the 2.899 MHz sine, referred to a full-scale sine of
-128 LSB amplitude, is shown below. The model has no noise, so the floor is
-quantisation and residual code error.
+128 LSB amplitude, is shown below. The model adds 439.5 uV rms at every
+sampling instant, the worst instant of the noise deck at tt and full bias,
+so the floor holds that noise besides quantisation and residual code
+error.
 
 .. image:: spectrum.png
    :alt: Output spectrum of the 2.899 MHz coherent sine, model, fast mode, tt
@@ -777,39 +797,29 @@ figure of each.
      - Best figures
    * - Drawn residue amplifier, phase margins (pm_dm_full, pm_dm_quarter,
        pm_cm_full, pm_cm_quarter)
-     - not judged
-     - The op-amp and the switches have no layout. With ra_caps extracted
-       and the other cells from their schematics, ra_loop gives 88.9, 90.0
-       and 87.7 deg at full bias and 86.6, 90.7 and 86.0 deg at quarter bias
-       (tt, ss, ff), against 93.2, 94.6 and 94.8 deg and 87.0, 91.8 and
-       87.5 deg on the schematics. The crossing at full bias falls to 71, 73
-       and 82 MHz from 100, 102 and 139 MHz. The common-mode loop gain peaks
-       at -10.2 to -13.5 dB, counted as 180 deg (extracted)
+     - missed at ss
+     - With the op-amp, the array and the switches extracted, ra_loop finds
+       no operating point at ss_1p08V_m40C. At tt and ff it gives 88.5 and
+       88.3 deg at full bias and 84.6 and 84.4 deg at quarter bias, against
+       93.2 and 94.8 deg and 87.0 and 87.5 deg on the schematics, and the
+       common-mode loop gain peaks at -9.8 to -13.2 dB, counted as 180 deg
+       (extracted)
    * - layout_ra1
      - partly built
-     - ra_caps is drawn (0 DRC errors, LVS match, 13 251 um²). ota,
-       ra_switches and ra_core are not drawn, and the converter's rows still
-       use the schematics
+     - ota, ra_caps and ra_switches are drawn (0 DRC errors and an LVS
+       match each, 8 935, 13 251 and 3 723 um²). ra_core is not drawn, and
+       the converter's rows still use the schematics
    * - model_full
-     - not built
-     - The model's noise is zero (no .noise bench of the op-amps, SHA and
-       comparators feeds it), it has no SHA tracking distortion, both
-       comparators take the one nominal StrongARM threshold, every parameter
-       comes from runs without mismatch, and the third-order terms are zero
+     - partly built
+     - The model takes its noise from .noise of each phase, but it has no
+       SHA tracking distortion and no comparator noise, both comparators
+       take the one nominal StrongARM threshold, every parameter comes from
+       runs without mismatch, and the third-order terms are zero
    * - fault_cr_branch
      - not built
      - The planted circuit fault that moves a model figure (Cr branch sized
-       for g = 1.8)
-   * - control_timing
-     - not built
-     - The dc benches do not yet measure each engine control at the drivers
-       against its phase, and the whole converter has not been run with
-       1 ns of bridge delay
-   * - simulator_setting
-     - not shown
-     - The two tightest Gear runs agree within 0.37 mV at tt and 2.2 mV at
-       ss on the first-cut circuit, so the 0.2 mV budget of Gear at reltol
-       1e-3 cannot be judged
+       for g = 1.8). Its catch reruns a model row at every corner after the
+       spec stage, which the CI time cannot hold yet
    * - startup_time
      - missed
      - Start-up to 10 mV of VCMI takes 571 ns (full) and 802 ns (quarter)

@@ -253,10 +253,13 @@ version, as the README's results section describes.
      - One setting, Gear at reltol 1e-3, from the configuration for every
        deck, chosen by a comparison of held residues against Gear at 5e-5
        (doc/simulator_setting.rst).
-     - make setting-study on the first-cut schematic: trapezoidal
-       integration 4.8 to 5.9 mV off the reference at tt, Gear at 1e-3
-       0.73 mV. The references agree only within 0.37 mV at tt and 2.2 mV at
-       ss, so the 0.2 mV budget is not shown (pending).
+     - make setting-study on the redesigned schematic: the references
+       (Gear at 5e-5 and 1e-4) agree within 0.016 mV at tt and 0.032 mV at
+       ss. Gear at 1e-3 stays within 0.029 and 0.064 mV, and trapezoidal
+       integration at 1e-3 within 0.155 mV at tt but 0.232 mV at ss, so
+       Gear at 1e-3 is the cheapest setting within the 0.2 mV budget. On
+       the first-cut schematic the references had disagreed by 0.37 and
+       2.2 mV.
    * - R13
      - The converter started converting before its op-amps had started, and
        at ss the SHA held its first samples with its common mode at the

@@ -24,10 +24,14 @@ phase. The chain multiplies an error by g at every step, so two figures are
 compared against the tightest run rather than the raw residues: the first
 residue of each slot, which every run takes from the same input, and the
 largest difference of a slot referred to its input (each step's own error
-over g^k, summed). The table below gives the run of this study on the
-first-cut circuit (the op-amp before its redesign), schematic, with
-ngspice's CPU seconds on a loaded 8-core machine. Each run holds 20 steps
-in three slots.
+over g^k, summed). The reference is Gear at reltol 5e-5, which counts as
+converged where Gear at 1e-4 agrees with it within 0.1 mV. A candidate is
+within budget where it stays within 0.2 mV of the reference.
+
+The table below gives one run of the study on the redesigned circuit
+(schematic), by ``signoff sim bench/studies.toml setting_study`` at each
+corner, with ngspice's CPU seconds on an 8-core machine that was also
+running other simulations. Each run holds 20 steps in three slots.
 
 .. list-table::
    :header-rows: 1
@@ -40,61 +44,60 @@ in three slots.
      - ss first residue (mV)
      - ss input-referred (mV)
    * - gear 5e-5 (reference)
-     - 1430
+     - 1342
      - 0
      - 0
-     - 1543
+     - 2208
      - 0
      - 0
    * - gear 1e-4
-     - 1274
-     - 0.37
-     - 0.42
-     - 1334
-     - 2.23
-     - 2.23
+     - 1133
+     - 0.008
+     - 0.016
+     - 1892
+     - 0.013
+     - 0.032
    * - gear 3e-4
-     - 939
-     - 0.77
-     - 0.91
-     - 1023
-     - 2.53
-     - 2.59
+     - 847
+     - 0.014
+     - 0.028
+     - 1043
+     - 0.025
+     - 0.058
    * - gear 1e-3
-     - 692
-     - 0.73
-     - 1.01
-     - 741
-     - 1.83
-     - 2.13
+     - 581
+     - 0.025
+     - 0.029
+     - 815
+     - 0.035
+     - 0.064
    * - trap 1e-3
-     - 560
-     - 4.81
-     - 5.61
-     - 583
-     - 722
-     - 745
-   * - trap 3e-3 (first cut)
-     - 399
-     - 5.95
-     - 5.95
-     - 442
-     - 0.43
-     - 0.43
+     - 424
+     - 0.057
+     - 0.155
+     - 603
+     - 0.076
+     - 0.232
+   * - trap 3e-3
+     - 288
+     - 0.089
+     - 0.230
+     - 380
+     - 0.081
+     - 0.252
 
-Trapezoidal integration read the first residues 4.8 to 5.9 mV away from the
-reference at tt, and at ss trapezoidal integration at reltol 1e-3 took a
-different decision chain altogether. Gear at reltol 1e-3 stays within
-0.73 mV at tt at 1.7 times the cost of the first cut's setting, so it was
-chosen.
+The two tightest runs agree within 0.016 mV at tt and 0.032 mV at ss, so
+the reference is converged. Gear at reltol 1e-3 stays within 0.029 mV at
+tt and 0.064 mV at ss. Trapezoidal integration at reltol 1e-3 stays within
+budget at tt (0.155 mV) and exceeds it at ss (0.232 mV), and at 3e-3 it
+exceeds it at both corners. Gear at reltol 1e-3 is therefore the cheapest
+setting within 0.2 mV at both corners, and it stays in use.
 
-3. What this comparison does not show
--------------------------------------
+3. First-cut comparison
+-----------------------
 
-The two tightest runs (Gear at 5e-5 and 1e-4) disagree by 0.37 mV at tt and
-by 2.2 mV at ss, where the difference sits on the residues that come from
-the SHA. The reference is therefore not converged to 0.1 mV, and the 0.2 mV
-budget for the chosen setting is not shown. The first-cut amplifiers settle
-to only 95 to 98 % in a phase, so their held values depend on fine timing.
-The study is to be run again on the redesigned amplifiers with a tighter
-reference, and the item stays in signoff/pending until then.
+On the first-cut circuit, whose amplifiers settled to only 95 to 98 % in a
+phase, the same study found the two tightest runs 0.37 mV apart at tt and
+2.2 mV at ss, so no setting could be judged then. Trapezoidal integration
+read the first residues 4.8 to 5.9 mV away from the reference at tt, and at
+ss at reltol 1e-3 it took a different decision chain altogether.

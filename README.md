@@ -149,7 +149,8 @@ master cycles. q is preset from G_IN while G_LOAD is high.
 Every deck that feeds or judges the converter runs ngspice with Gear
 integration at reltol 1e-3, given once in the `[spice]` options of
 `signoff/amendgain_adc.toml`. `doc/simulator_setting.rst` records the
-comparison that chose it. The residue amplifiers' gain g, reference gain r
+comparison that chose it, in which it stays within 0.064 mV of a converged
+reference at tt and ss, the cheapest setting within the 0.2 mV budget. The residue amplifiers' gain g, reference gain r
 and offset, which the model takes, come from a straight-line fit of every
 residue that each amplifier holds on the next stage's Cs in a conversion of
 three inputs on transistors (`scripts/chain.tcl`), run inside the dc and
