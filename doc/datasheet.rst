@@ -559,8 +559,10 @@ at a 25 ns clock.
      - 9.12 ns / 0.079 ns
 
 The drawn residue amplifier has a sign-off configuration of its own. With
-its three leaves extracted, ra_loop gives margins at tt and ff, and no
-operating point at ss, so its rows stay open (section 8).
+its three leaves extracted, ra_loop gives 88.5, 88.7 and 88.3 deg at full
+bias and 84.6, 88.8 and 84.4 deg at quarter bias at tt, ss and ff, and the
+common-mode loop gain stays under unity, counted as 180 deg (extracted,
+``signoff sim signoff/resamp.toml ra_loop``, README section 7).
 
 4.5 Model parameters at the typical corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -795,15 +797,6 @@ figure of each.
    * - Item
      - State
      - Best figures
-   * - Drawn residue amplifier, phase margins (pm_dm_full, pm_dm_quarter,
-       pm_cm_full, pm_cm_quarter)
-     - missed at ss
-     - With the op-amp, the array and the switches extracted, ra_loop finds
-       no operating point at ss_1p08V_m40C. At tt and ff it gives 88.5 and
-       88.3 deg at full bias and 84.6 and 84.4 deg at quarter bias, against
-       93.2 and 94.8 deg and 87.0 and 87.5 deg on the schematics, and the
-       common-mode loop gain peaks at -9.8 to -13.2 dB, counted as 180 deg
-       (extracted)
    * - layout_ra1
      - partly built
      - ota, ra_caps and ra_switches are drawn (0 DRC errors and an LVS

@@ -311,20 +311,20 @@ signoff/resamp.toml``.
    is not known yet. Shorter or wider-spaced output tracks, and schematic
    wire loads raised to the extracted figures, are the next steps.
 
-5.5 ra_loop without an operating point on the drawn op-amp (open)
+5.5 ra_loop without an operating point on the drawn op-amp, closed
    With the op-amp, the array and the switches all extracted, ra_loop at
    tt_1p20V_27C reported a singular matrix at two inner nodes of the op-amp's
    common-mode sense chains, which the layout draws as 28 rhigh segments in
    series, and reached its operating point only by gmin stepping. The bench
    voids any run with a singular matrix, so the rows gave no value. A 1 Tohm
    shunt from every node (``.option rshunt=1e12`` in bench/ra_loop.sp)
-   removes the singular matrix at tt, where the margins are 88.5 and
-   84.6 degrees at full and quarter bias (``signoff sim
-   signoff/resamp.toml ra_loop``). At ss_1p08V_m40C gmin and source
-   stepping both fail and no operating point is found, although the same
-   deck converges on the schematics. A divider drawn as fewer, longer
-   segments, or node sets for the op-amp's outputs in the deck, are the
-   next steps.
+   removes the singular matrix, and leaves the schematic margins at ss
+   unchanged (94.25 and 91.82 degrees). At ss_1p08V_m40C gmin and source
+   stepping still failed on the deck's 16 instances, while the four
+   instances of one configuration converge alone. scripts/ra_loop_bench.tcl
+   now runs each configuration as a deck of its own and combines the
+   margins, which gives the same figures at tt and ff as the whole deck
+   (88.5 and 84.6 degrees at tt) and 88.7 and 88.8 degrees at ss.
 
 6. Calibration engine
 ---------------------

@@ -257,20 +257,23 @@ The plot is made by `make layout-plot` (`layout/plot.py` in KLayout). Magic
 extracts 56 fF from each summing node of the array to VSS and 52 fF
 between XP and XN, where the schematic estimates 8 fF, and 150 fF on OUTP
 and 160 fF on OUTN. The op-amp adds 1.34 pF of wiring in all, and the
-switch cell 0.67 pF. With the three leaves extracted, `signoff run
-signoff/resamp.toml` (bench/ra_loop.sp with `.option rshunt=1e12`) gives
-the loop figures in the following table, beside `make ra-loop-schematic`.
+switch cell 0.67 pF. With the three leaves extracted, `signoff sim
+signoff/resamp.toml ra_loop` at each corner gives the loop figures in the
+following table, beside `make ra-loop-schematic`. The margins hold, and
+the amplifying-phase crossing at full bias falls by 36 to 50 %.
 
 | Corner | Margin, full bias | Margin, quarter bias | Crossing, full bias | Crossing, quarter bias |
 |---|---|---|---|---|
 | tt_1p20V_27C | 88.5 deg (93.2) | 84.6 deg (87.0) | 63 MHz (100) | 18.9 MHz (30.8) |
-| ss_1p08V_m40C | no operating point (94.2) | no operating point (91.8) | (101) | (29.9) |
-| ff_1p32V_85C | 88.3 deg (94.8) | 84.4 deg (87.5) | 70 MHz (139) | 18.3 MHz (31.3) |
+| ss_1p08V_m40C | 88.7 deg (94.2) | 88.8 deg (91.8) | 65 MHz (101) | 19.1 MHz (29.9) |
+| ff_1p32V_85C | 88.3 deg (94.8) | 84.4 deg (87.5) | 70 MHz (139) | 18.2 MHz (31.3) |
 
 Schematic figures are in parentheses. The common-mode loop gain stays under
-unity in both runs, which the deck counts as 180 degrees. At ss the deck
-finds no operating point on the extracted cells (doc/failures.rst 5.5), so
-the four margin rows of signoff/resamp.toml stay in signoff/pending.
+unity in both runs (peak -9.8 to -13.2 dB in the amplifying phase,
+extracted), which the deck counts as 180 degrees. The bench runs each of
+the deck's four configurations as a deck of its own, because with all 16
+instances of the extracted cells in one deck the operating point fails at
+ss (doc/failures.rst 5.5).
 
 ## 8. Contents
 
