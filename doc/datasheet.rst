@@ -276,7 +276,7 @@ and stretch rows.
      - bcs
 
 Unless a row says otherwise, its figures come from one ``.ci/run`` on a
-fresh clone of commit 41c326d, whose circuits and benches this version
+fresh clone of commit 306509a, whose circuits and benches this version
 keeps, as recorded in the README, section 2. Each figure is marked by its
 source, as the following table defines.
 
@@ -308,7 +308,7 @@ and no mismatch (section 8, model_full).
 ~~~~~~~~~~~~~
 
 The rows of fast mode (40 MHz, full bias) are given in the following table,
-every figure from the ``.ci/run`` of commit 41c326d. The row dc_fast_typical
+every figure from the ``.ci/run`` of commit 306509a. The row dc_fast_typical
 is dc_fast at tt alone, and the power rows are in section 5.
 
 .. list-table::
@@ -339,44 +339,44 @@ is dc_fast at tt alone, and the power rows are in section 5.
    * - inl_fast, calibrated INL
      - at most 0.75 LSB
      - model
-     - 0.344 LSB
-     - 0.428 LSB
-     - 0.363 LSB
+     - 0.401 LSB
+     - 0.464 LSB
+     - 0.361 LSB
      - met
    * - dnl_fast, calibrated DNL
      - at most 0.75 LSB
      - model
-     - 0.472 LSB
-     - 0.471 LSB
-     - 0.469 LSB
+     - 0.511 LSB
+     - 0.493 LSB
+     - 0.478 LSB
      - met
-   * - sndr_fast, 2.899 MHz sine, no noise
+   * - sndr_fast, 2.899 MHz sine, with noise
      - at least 44 dB
      - model
-     - 48.59 dB
-     - 48.61 dB
-     - 48.19 dB
+     - 46.84 dB
+     - 47.78 dB
+     - 45.71 dB
      - met
    * - sfdr_fast, 2.899 MHz sine (stretch)
      - at least 60 dB
      - model
-     - 66.26 dB
-     - 66.71 dB
-     - 65.04 dB
+     - 66.84 dB
+     - 64.65 dB
+     - 64.06 dB
      - met
    * - g_settling_fast, g after 10,000 samples from its final value (stretch)
      - at most 0.1 %
      - model
-     - 0.025 %
-     - 0.017 %
-     - 0.022 %
+     - 0.011 %
+     - 0.020 %
+     - 0.020 %
      - met
    * - inl_uncal_fast, q held at 16/30
      - printed only
      - model
-     - 2.02 LSB
+     - 2.01 LSB
      - 2.11 LSB
-     - 2.41 LSB
+     - 2.46 LSB
      - printed
    * - pm_ra_dm_full, RA differential loop
      - at least 60 deg
@@ -413,6 +413,14 @@ is dc_fast at tt alone, and the power rows are in section 5.
      - 0.47 mV
      - 7.7 mV
      - met
+   * - control_margin_fast, engine controls at the drivers outside the
+       phases that they gate (project row)
+     - at least 0 ns
+     - schematic
+     - 0.614 ns
+     - 0.984 ns
+     - 0.430 ns
+     - met
 
 The 8 DC inputs are the centres of codes 16, 48, 80, 112, 143, 175, 207
 and 239, reconstructed with the g to which the engine converges on the model
@@ -426,7 +434,7 @@ the outputs, and the decks print 180 degrees where no crossing exists.
 ~~~~~~~~~~~~~
 
 The rows of slow mode (10 MHz, quarter bias) are given in the following
-table, every figure from the ``.ci/run`` of commit 41c326d. The customer
+table, every figure from the ``.ci/run`` of commit 306509a. The customer
 specification states no SNDR or SFDR row for slow mode, and none is recorded
 for this version.
 
@@ -451,30 +459,30 @@ for this version.
    * - agree_slow, model against transistors on the 8 codes
      - at most 1 LSB
      - model and schematic
-     - 1 LSB
+     - 0 LSB
      - 0 LSB
      - 0 LSB
      - met
    * - inl_slow, calibrated INL
      - at most 0.75 LSB
      - model
-     - 0.398 LSB
-     - 0.340 LSB
-     - 0.478 LSB
+     - 0.404 LSB
+     - 0.358 LSB
+     - 0.515 LSB
      - met
    * - dnl_slow, calibrated DNL
      - at most 0.75 LSB
      - model
-     - 0.465 LSB
-     - 0.472 LSB
-     - 0.522 LSB
+     - 0.482 LSB
+     - 0.520 LSB
+     - 0.531 LSB
      - met
    * - inl_uncal_slow, q held at 16/30
      - printed only
      - model
-     - 1.88 LSB
-     - 1.63 LSB
-     - 2.33 LSB
+     - 1.85 LSB
+     - 1.64 LSB
+     - 2.32 LSB
      - printed
    * - pm_ra_dm_quarter, RA differential loop
      - at least 60 deg
@@ -518,7 +526,7 @@ for this version.
 The residue range under mismatch and the engine's rows are given in the
 following table. The residue peak is RA1's first residue in a calibration
 slot with d0 forced against the largest clipped dither, the worst of 10
-fixed-seed mismatch samples, from the ``.ci/run`` of commit 41c326d. The
+fixed-seed mismatch samples, from the ``.ci/run`` of commit 306509a. The
 engine rows do not depend on a SPICE corner. They come from one run each of
 ``make engine`` and ``make engine-flow`` on the version recorded in the
 README, section 3. The flow times the routed engine at the kit's slow
@@ -612,7 +620,7 @@ these parameters with the noise of the noise deck at tt added.
 Voltages are passed in volts (for example ``+off1_fast=5.16e-5``).
 
 The gains of both modes at every corner, from the same block runs of the
-``.ci/run`` of commit 41c326d, are given in the following table.
+``.ci/run`` of commit 306509a, are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -636,7 +644,7 @@ The gains of both modes at every corner, from the same block runs of the
 
 The analog supply power (VDDA) while converting is given in the following
 table, from the whole converter on the schematics in the dc benches of the
-``.ci/run`` of commit 41c326d. The customer specification sets its limits at
+``.ci/run`` of commit 306509a. The customer specification sets its limits at
 tt_1p20V_27C only, where both are met. At ff_1p32V_85C fast mode draws
 4.03 mW, over the 4 mW that holds at typical.
 
@@ -836,9 +844,9 @@ figure of each.
        (schematic)
    * - ci_time
      - missed
-     - The ``.ci/run`` of commit 41c326d took 115 minutes and 726 CPU
-       minutes on 8 cores against 200 CPU minutes, and the engine flow adds
-       about 41 CPU minutes
+     - The ``.ci/run`` of commit 306509a took 106 minutes and 714 CPU
+       minutes on 8 cores against 200 CPU minutes, with the engine flow
+       beside it
    * - engine_cells
      - missed
      - The engine synthesises to 5,714 cells (6,204 routed) against about

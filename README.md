@@ -28,36 +28,40 @@ peak.
 ## 2. Results
 
 The converter's rows below come from one `.ci/run` on a fresh clone of
-commit 41c326d with an empty HOME, whose circuits and benches this version
-keeps, on the 8-core machine that was also running other work in that
-run's first hour. Every figure is from the schematics, and the linearity
-rows from the model with parameters from the schematics' block benches.
-The engine rows are in section 3, and the drawn residue amplifier's in
-section 7. Every row of the converter's configuration is met, and
-`signoff/pending` lists what is not built yet.
+commit 306509a with an empty HOME, whose circuits and converter benches
+this version keeps, on the 8-core machine, which also ran a simulator
+setting study in that run's first 40 minutes. Every figure is from the
+schematics, and the linearity rows from the model with parameters from the
+schematics' block benches, noise included. The engine rows are in section
+3, and the drawn residue amplifier's in section 7. `signoff run
+signoff/amendgain_adc.toml` ended SIGNOFF PASS, every row of the
+converter's configuration is met, and `signoff/pending` lists what is not
+built yet.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C |
 |---|---|---|---|---|
 | dc_fast error_lsb (8 DC inputs, fast) | at most 1.5 LSB | 1 | 0 | 1 |
 | dc_slow error_lsb (8 DC inputs, slow) | at most 1.5 LSB | 1 | 0 | 1 |
 | agree_fast, model against transistors | at most 1 LSB | 1 | 1 | 0 |
-| agree_slow, model against transistors | at most 1 LSB | 1 | 0 | 0 |
+| agree_slow, model against transistors | at most 1 LSB | 0 | 0 | 0 |
 | power_fast, analog (judged at tt) | at most 4 mW | 3.16 mW | 2.32 mW | 4.03 mW |
 | power_slow, analog (judged at tt) | at most 1.5 mW | 0.96 mW | 0.70 mW | 1.25 mW |
 | residue_peak, worst of 10 mismatch samples | at most 98 % | 97.41 | 97.04 | 97.74 |
-| inl_fast, calibrated (model) | at most 0.75 LSB | 0.344 | 0.428 | 0.363 |
-| dnl_fast, calibrated (model) | at most 0.75 LSB | 0.472 | 0.471 | 0.469 |
-| inl_slow, calibrated (model) | at most 0.75 LSB | 0.398 | 0.340 | 0.478 |
-| dnl_slow, calibrated (model) | at most 0.75 LSB | 0.465 | 0.472 | 0.522 |
-| sndr_fast, 2.899 MHz (model) | at least 44 dB | 48.59 | 48.61 | 48.19 |
-| sfdr_fast, stretch (model) | at least 60 dB | 66.26 | 66.71 | 65.04 |
-| g_settling_fast, stretch (model) | at most 0.1 % | 0.025 | 0.017 | 0.022 |
-| inl_uncal fast / slow, q at 16/30 (model) | printed only | 2.02 / 1.88 | 2.11 / 1.63 | 2.41 / 2.33 |
+| inl_fast, calibrated (model) | at most 0.75 LSB | 0.401 | 0.464 | 0.361 |
+| dnl_fast, calibrated (model) | at most 0.75 LSB | 0.511 | 0.493 | 0.478 |
+| inl_slow, calibrated (model) | at most 0.75 LSB | 0.404 | 0.358 | 0.515 |
+| dnl_slow, calibrated (model) | at most 0.75 LSB | 0.482 | 0.520 | 0.531 |
+| sndr_fast, 2.899 MHz (model) | at least 44 dB | 46.84 | 47.78 | 45.71 |
+| sfdr_fast, stretch (model) | at least 60 dB | 66.84 | 64.65 | 64.06 |
+| g_settling_fast, stretch (model) | at most 0.1 % | 0.011 | 0.020 | 0.020 |
+| inl_uncal fast / slow, q at 16/30 (model) | printed only | 2.01 / 1.85 | 2.11 / 1.64 | 2.46 / 2.32 |
+| model noise fast / slow, worst sampling instant (uV rms) | printed only | 439.5 / 440.1 | 311.6 / 328.8 | 602.2 / 612.7 |
 | pm_ra_dm full / quarter | at least 60 deg | 92.9 / 86.9 | 94.2 / 91.8 | 94.4 / 87.4 |
 | pm_ra_cm full / quarter | at least 60 deg | 180 / 180 | 180 / 180 | 180 / 180 |
 | pm_sha_dm full / quarter | at least 60 deg | 89.4 / 85.1 | 86.6 / 86.2 | 97.5 / 87.7 |
 | pm_sha_cm full / quarter | at least 60 deg | 180 / 180 | 180 / 180 | 180 / 180 |
 | startup full / quarter | at most 25 mV | 3.6 / 2.9 | 0.47 / 0.80 | 7.7 / 20.0 |
+| control_margin_fast, engine controls outside their phases (project row) | at least 0 ns | 0.614 | 0.984 | 0.430 |
 
 The common-mode rows open the CMFB loop between the op-amp's CMSENSE and
 CMIN ports. That loop's gain stays under unity at every frequency (peak
@@ -86,12 +90,15 @@ on transistors (section 4).
 
 The fast-mode codes are 16, 49, 81, 112, 143, 175, 207 and 238 at tt, the
 ideal codes at ss, and 17, 49, 81, 112, 143, 174, 206 and 238 at ff, for
-the centres of codes 16, 48, 80, 112, 143, 175, 207 and 239. That run took
-115 minutes and 726 CPU minutes, of which 113 minutes were the converter's
-sign-off run, far over the 200 CPU-minute budget (`signoff/pending`,
-ci_time). ngspice reported about 44 minutes of analysis for each
-whole-converter transient and about 13 for each residue run, in elapsed
-time on the loaded machine.
+the centres of codes 16, 48, 80, 112, 143, 175, 207 and 239. The engine
+controls at the drivers' latches move 0.43 ns or more outside the phases
+that they gate, and with every engine output 1 ns late (`make
+bridge-delay`, tt) the eight codes are the same. That run took 106 minutes
+and 714 CPU minutes, of which 104 minutes were the converter's sign-off
+run, far over the 200 CPU-minute budget (`signoff/pending`, ci_time).
+ngspice reported 2,300 to 2,660 s of analysis for each whole-converter
+transient, 1,530 to 1,730 s for each residue chain and 500 to 750 s for
+each residue run, in elapsed time on the loaded machine.
 
 Three planted faults, each a patch whose first lines say that it is a
 deliberate test bug, stand as `[[fault]]` entries that must make a passing
@@ -99,8 +106,8 @@ item fail, as in the following table.
 
 | Fault | Patch | Caught by | Seen |
 |---|---|---|---|
-| cmfb_polarity | The op-amp's CMFB sense and reference inputs swapped (`xschem/ota.sch`) | startup_full, 616 mV at tt | faults check of the `.ci/run` above |
-| engine_lms_sign | The LMS update with its sign reversed (`rtl/amendgain_engine.sv`) | engine_bench, 4 failed checks | `signoff sim` of engine_bench on a patched copy |
+| cmfb_polarity | The op-amp's CMFB sense and reference inputs swapped (`xschem/ota.sch`) | startup_full, 472 to 808 mV | faults check of the `.ci/run` above |
+| engine_lms_sign | The LMS update with its sign reversed (`rtl/amendgain_engine.sv`) | engine_bench, 4 failed checks | faults check of the `.ci/run` above |
 | ra_caps_cs_on_cr | One Cs unit of the array wired to the Cr net (`layout/ra_caps.tcl`) | LVS of ra_caps | faults check of `signoff run signoff/resamp.toml` |
 
 ## 3. Engine logic
@@ -205,17 +212,21 @@ capacitor (`doc/failures.rst`, 3.17), so g lies between 1.834 and 1.848. The
 first runs at tt, before that change (g near 1.86), gave INL 0.37 and
 0.45 LSB and DNL 0.45 LSB in fast and slow mode (`doc/model.rst`).
 
-The model has no noise, no SHA tracking distortion and no parameters from
-mismatch runs yet (`signoff/pending`, model_full), so the SNDR and SFDR show
-quantisation and residual code errors only. The uncalibrated INL, with q
-held at Cf/Cs = 16/30, is 1.6 to 2.4 LSB, which the calibration takes to
-under 0.5 LSB. `make gain-sweep` runs the model with g forced from 1.72 to
+The model adds, at every sampling instant, the noise of the worst instant
+from `bench/noise.sp`, which integrates ngspice's `.noise` of the residue
+amplifier and the SHA in each phase (an estimate for these clocked
+circuits, `doc/model.rst` section 6). That noise takes the fast-mode SNDR
+from about 48.5 dB to 45.7 to 47.8 dB. The model has no SHA tracking
+distortion, no comparator noise and no parameters from mismatch runs yet
+(`signoff/pending`, model_full). The uncalibrated INL, with q held at
+Cf/Cs = 16/30, is 1.6 to 2.5 LSB, which the calibration takes to under
+0.52 LSB. `make gain-sweep` runs the model with g forced from 1.72 to
 1.86 and with the budgets' gain and reference-gain splits, outside CI, and
 `doc/model.rst` records its table.
 
 ## 7. Residue amplifier layout
 
-The residue amplifier is being drawn in Magic from the kit's device
+The residue amplifier is drawn in Magic from the kit's device
 generators, one Tcl script for each cell in `layout/`. `make layout` runs the
 scripts into `build/layout/`, and `make resamp-signoff` runs
 `signoff run signoff/resamp.toml`, which judges DRC with the kit's KLayout
