@@ -363,17 +363,19 @@ version, as the README's results section describes.
      - high
      - The assembly ra_core is listed too.
      - signoff/resamp.toml lists ota, ra_caps, ra_switches and ra_core.
-       Only ra_caps is drawn (DRC clean, LVS match), so the wiring between
-       the leaves is not checked yet (pending, layout_ra1).
+       The three leaves are drawn (DRC clean, LVS match each), and ra_core
+       is not, so the wiring between the leaves is not checked yet
+       (pending, layout_ra1).
    * - R24
      - Once the converter takes the layout, the schematic phase margins are
        no longer shown.
      - medium
      - A make target runs ra_loop with signoff sim --schematic.
      - ``make ra-loop-schematic`` runs in CI beside the sign-off runs and
-       prints 93.2, 94.6 and 94.8 degrees (full bias) at tt, ss and ff on
-       the schematic, against 88.9, 90.0 and 87.7 degrees with ra_caps
-       extracted (signoff run signoff/resamp.toml).
+       prints 93.2, 94.2 and 94.4 degrees (full bias) at tt, ss and ff on
+       the schematic, against 88.5, 88.7 and 88.3 degrees with the three
+       leaves extracted (signoff run signoff/resamp.toml, SIGNOFF PASS on
+       a fresh clone).
    * - R25
      - A smaller unit capacitor was gated on the gain split, but the
        reference-gain split binds first.
@@ -390,8 +392,8 @@ version, as the README's results section describes.
        bench shortened.
      - The dc and model benches of one mode share their block runs at each
        corner (build/blocks), and CI starts the engine flow beside the
-       tests. One .ci/run on a fresh clone took 115 minutes and 726 CPU
-       minutes, far over the 200-minute total (pending, ci_time).
+       tests. One .ci/run on a fresh clone of 306509a took 106 minutes and
+       714 CPU minutes, far over the 200-minute total (pending, ci_time).
    * - R27
      - sha_loop's operating point converged only through the transient
        fallback.
