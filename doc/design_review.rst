@@ -372,7 +372,7 @@ version, as the README's results section describes.
      - medium
      - A make target runs ra_loop with signoff sim --schematic.
      - ``make ra-loop-schematic`` runs in CI beside the sign-off runs and
-       prints 93.2, 94.2 and 94.4 degrees (full bias) at tt, ss and ff on
+       prints 93.2, 94.7 and 94.8 degrees (full bias) at tt, ss and ff on
        the schematic, against 88.5, 88.7 and 88.3 degrees with the three
        leaves extracted (signoff run signoff/resamp.toml, SIGNOFF PASS on
        a fresh clone).

@@ -309,7 +309,9 @@ signoff/resamp.toml``.
    each summing node 155 fF, which lowers the feedback factor. The
    converter has not been run with the drawn array, so its settling error
    is not known yet. Shorter or wider-spaced output tracks, and schematic
-   wire loads raised to the extracted figures, are the next steps.
+   wire loads raised to the extracted figures, are the next steps. With the
+   op-amp and the switches drawn too, the full-bias crossing is 63, 65 and
+   70 MHz at tt, ss and ff, and the margins 88.3 to 88.7 degrees (5.5).
 
 5.5 ra_loop without an operating point on the drawn op-amp, closed
    With the op-amp, the array and the switches all extracted, ra_loop at

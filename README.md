@@ -270,14 +270,15 @@ between XP and XN, where the schematic estimates 8 fF, and 150 fF on OUTP
 and 160 fF on OUTN. The op-amp adds 1.34 pF of wiring in all, and the
 switch cell 0.67 pF. With the three leaves extracted, `signoff sim
 signoff/resamp.toml ra_loop` at each corner gives the loop figures in the
-following table, beside `make ra-loop-schematic`. The margins hold, and
-the amplifying-phase crossing at full bias falls by 36 to 50 %.
+following table, beside `make ra-loop-schematic` in the `.ci/run` of
+306509a. The margins hold, and the amplifying-phase crossing at full bias
+falls by 37 to 50 %.
 
 | Corner | Margin, full bias | Margin, quarter bias | Crossing, full bias | Crossing, quarter bias |
 |---|---|---|---|---|
-| tt_1p20V_27C | 88.5 deg (93.2) | 84.6 deg (87.0) | 63 MHz (100) | 18.9 MHz (30.8) |
-| ss_1p08V_m40C | 88.7 deg (94.2) | 88.8 deg (91.8) | 65 MHz (101) | 19.1 MHz (29.9) |
-| ff_1p32V_85C | 88.3 deg (94.8) | 84.4 deg (87.5) | 70 MHz (139) | 18.2 MHz (31.3) |
+| tt_1p20V_27C | 88.5 deg (93.2) | 84.6 deg (87.0) | 63 MHz (101) | 18.9 MHz (31.0) |
+| ss_1p08V_m40C | 88.7 deg (94.7) | 88.8 deg (91.9) | 65 MHz (103) | 19.1 MHz (30.4) |
+| ff_1p32V_85C | 88.3 deg (94.8) | 84.4 deg (87.5) | 70 MHz (139) | 18.2 MHz (31.4) |
 
 Schematic figures are in parentheses. The common-mode loop gain stays under
 unity in both runs (peak -9.8 to -13.2 dB in the amplifying phase,
