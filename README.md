@@ -199,6 +199,7 @@ flow works in `build/engine_flow`. The following targets run outside CI.
 | `make mismatch-blocks` | Runs the residue chain and the comparator bench over 10 fixed mismatch seeds at tt and prints 3 sigma of the splits and thresholds against the plan's budgets |
 | `make blocks` | Runs every block bench at `CORNER` (`bench/blocks.toml`) |
 | `make crossings` | Runs every block bench at the crossings of the specification's ranges (`doc/crossings.rst`) |
+| `make bridge-delay` | Runs dc_fast at `CORNER` with every engine output 1 ns late at its bridge, whose codes must equal those at no delay |
 | `make gain-sweep` | Runs the model with g forced from 1.72 to 1.86 and with the budgets' splits (`doc/model.rst`) |
 | `make datasheet-plots` | Runs the model at tt in fast mode and draws the datasheet's curves into `doc/` with gnuplot, which CI does not need |
 
@@ -301,7 +302,7 @@ The following table lists the folders.
 | `scripts/` | Tcl bench drivers and measurement code |
 | `signoff/` | Sign-off configurations of the converter and of the drawn residue amplifier, their locked limits and the pending list |
 | `tests/` | Tests, with written inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | Design review, design failures, the choice of simulator setting, the model, the crossings and the layout plot |
+| `doc/` | Design review, design failures, the choice of simulator setting, the model, the crossings, the layout plot and the datasheet's curves |
 | `doc/datasheet.rst` | Datasheet of the macro: pins, timing, both modes at every corner, power, area, the model's curves and the open items |
 | `layout/` | Magic Tcl scripts of the drawn residue amplifier cells and the script of their plots |
 
