@@ -129,7 +129,8 @@ proc converter::run_blocks {root folder header netlist mode vdd vddd} {
     foreach name $decks {
         set body [spice::bench_body [file join $root bench $name.sp]]
         if {$name eq "noise" && $mode eq "slow"} {
-            set body [string map {".param quarter=0" ".param quarter=1"} $body]
+            set body [converter::replace_once $body ".param quarter=0" ".param quarter=1" \
+                    bench/noise.sp]
         }
         set text [spice::wrap "$name block bench" [list $header $netlist] $body]
         set text [string map [list {$ROOT} $root] $text]
@@ -262,6 +263,16 @@ proc converter::residue_chain {root folder header netlist mode vdd vddd} {
 
 # Decks that include project files by relative path run from the bench's own
 # folder, so those paths are made absolute.
+# Replaces a deck's own default, which must stand exactly once, so that a
+# changed deck stops the bench instead of running with the default.
+proc converter::replace_once {text from to what} {
+    set first [string first $from $text]
+    if {$first < 0 || $first != [string last $from $text]} {
+        error "$what does not hold '$from' exactly once"
+    }
+    return [string map [list $from $to] $text]
+}
+
 proc converter::localised {root text} {
     regsub -all {(\.include\s+"?)(\.\./)?(spice|bench)/} $text "\\1$root/\\3/" text
     return $text
@@ -360,8 +371,9 @@ proc converter::deck {root folder header netlist mode vdd vddd q_code levels cal
     file link -symbolic $vvp [file join $root build rtl engine_cosim.vvp]
 
     set engine [converter::read_file [file join $root spice engine.spice]]
-    set engine [string map [list build/rtl/engine_cosim.vvp ./engine_cosim.vvp \
-            "bridge_delay=0" "bridge_delay=$converter::bridge_delay"] $engine]
+    set engine [string map [list build/rtl/engine_cosim.vvp ./engine_cosim.vvp] $engine]
+    set engine [converter::replace_once $engine "bridge_delay=0" \
+            "bridge_delay=$converter::bridge_delay" spice/engine.spice]
 
     set lines [list "* amendgain_adc whole converter, $mode mode"]
     foreach file [list $header $netlist] {

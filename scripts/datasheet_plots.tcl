@@ -72,12 +72,9 @@ close $channel
 puts $output
 
 proc read_lines {path} {
-    if {![file readable $path]} {
-        fail "no record $path"
+    if {[catch {linearity::read_record $path} lines]} {
+        fail $lines
     }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
     return $lines
 }
 

@@ -8,6 +8,17 @@ namespace eval linearity {
     variable codes 256
 }
 
+# Lines of a record file, one value a line
+proc linearity::read_record {path} {
+    if {![file readable $path]} {
+        error "no record $path"
+    }
+    set channel [open $path]
+    set values [split [string trim [read $channel]] \n]
+    close $channel
+    return $values
+}
+
 proc linearity::whole {value} {
     return [expr {[string is integer -strict $value] && $value >= 0}]
 }

@@ -129,30 +129,38 @@ proc measure::check_waveform {times levels} {
     }
 }
 
-proc measure::pulses {times levels threshold} {
+# Crossings of a waveform as {time rising}, interpolated linearly
+proc measure::crossings {times levels threshold} {
     measure::check_waveform $times $levels
     set found {}
-    set rise {}
     set previous_time  [lindex $times 0]
     set previous_level [lindex $levels 0]
     foreach time [lrange $times 1 end] level [lrange $levels 1 end] {
         if {$time < $previous_time} {
             error "waveform time runs backwards at $time"
         }
-        set up   [expr {$previous_level < $threshold && $level >= $threshold}]
-        set down [expr {$previous_level >= $threshold && $level < $threshold}]
-        if {$up || $down} {
-            set crossing [expr {$previous_time + ($threshold - $previous_level) \
-                    * ($time - $previous_time) / ($level - $previous_level)}]
-            if {$up} {
-                set rise $crossing
-            } elseif {$rise ne ""} {
-                lappend found [list $rise $crossing]
-                set rise {}
-            }
+        set below [expr {$level < $threshold}]
+        if {($previous_level < $threshold) != $below} {
+            lappend found [list [expr {$previous_time + ($threshold - $previous_level) \
+                    * ($time - $previous_time) / ($level - $previous_level)}] [expr {!$below}]]
         }
         set previous_time $time
         set previous_level $level
+    }
+    return $found
+}
+
+proc measure::pulses {times levels threshold} {
+    set found {}
+    set rise {}
+    foreach crossing [measure::crossings $times $levels $threshold] {
+        lassign $crossing moment rising
+        if {$rising} {
+            set rise $moment
+        } elseif {$rise ne ""} {
+            lappend found [list $rise $moment]
+            set rise {}
+        }
     }
     return $found
 }
@@ -359,24 +367,9 @@ proc measure::pair_strobes {tracks valids starts period latency} {
     return $strobes
 }
 
-# Crossing times of a waveform in either direction, interpolated linearly
+# Crossing times of a waveform in either direction
 proc measure::edges {times levels threshold} {
-    measure::check_waveform $times $levels
-    set found {}
-    set previous_time  [lindex $times 0]
-    set previous_level [lindex $levels 0]
-    foreach time [lrange $times 1 end] level [lrange $levels 1 end] {
-        if {$time < $previous_time} {
-            error "waveform time runs backwards at $time"
-        }
-        if {($previous_level < $threshold) != ($level < $threshold)} {
-            lappend found [expr {$previous_time + ($threshold - $previous_level) \
-                    * ($time - $previous_time) / ($level - $previous_level)}]
-        }
-        set previous_time $time
-        set previous_level $level
-    }
-    return $found
+    return [lmap crossing [measure::crossings $times $levels $threshold] {lindex $crossing 0}]
 }
 
 # Worst margin of a control's edges against the high pulses of the phase

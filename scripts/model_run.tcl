@@ -208,12 +208,9 @@ proc model_run::results {log codes} {
 # codes 0 to 255, sine.txt one code a sample.
 
 proc model_run::read_record {path} {
-    if {![file readable $path]} {
-        fail "no record $path"
+    if {[catch {linearity::read_record $path} values]} {
+        fail $values
     }
-    set channel [open $path]
-    set values [split [string trim [read $channel]] \n]
-    close $channel
     return $values
 }
 

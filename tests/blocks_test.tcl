@@ -42,6 +42,13 @@ fails_with noise_garbled {no figure 'noise_ra_sample_uv'*} {
     converter::held_noise [noise_log 400 x 100 200]
 }
 
+# A deck's default is replaced only where it stands exactly once
+check replace_once {[converter::replace_once "a\n.param quarter=0\nb" ".param quarter=0" ".param quarter=1" deck] eq "a\n.param quarter=1\nb"}
+fails_with replace_missing {*does not hold*} {converter::replace_once "a\nb" ".param quarter=0" x deck}
+fails_with replace_twice   {*does not hold*} {converter::replace_once "q=0 q=0" "q=0" x deck}
+check replace_noise_deck {[string first ".param quarter=1" [converter::replace_once \
+        [spice::bench_body [file join $root bench noise.sp]] ".param quarter=0" ".param quarter=1" noise]] > 0}
+
 # Store: a kept file is read back, a garbled one stops the bench
 set scratch [file join $root build tests blocks]
 file delete -force $scratch
