@@ -315,6 +315,34 @@ proc converter::model_codes {root folder mode parameters inputs} {
 }
 
 # ----------------------------------------------------------------------------
+# Supplies and clock
+# ----------------------------------------------------------------------------
+# Shared by the whole-converter deck and the analog core deck. The supplies
+# ramp over 10 ns from zero (uic), and the clock source drives a kit
+# inverter through 50 ohm, so the source is the inverse of CLK.
+
+proc converter::supply_lines {vdd vddd} {
+    set ramp [format %.4g $converter::ramp]
+    return [list "" "* supplies, references and bias" \
+        "vdda    vdda  0 pwl(0 0 $ramp $vdd)" \
+        "vddd    vddd  0 pwl(0 0 $ramp $vddd)" \
+        "vrefp   refp_source 0 0.8" "rrefp   refp_source refp 100" \
+        "vrefn   refn_source 0 0.4" "rrefn   refn_source refn 100" \
+        "vvcm    vcm_source  0 0.6" "rvcm    vcm_source  vcm  100" \
+        "ibias   ibias 0 10u" "rbias   ibias 0 1meg" "cbias   ibias 0 0.5p"]
+}
+
+proc converter::clock_lines {mode vddd} {
+    set period [converter::period $mode]
+    set high [expr {$period / 2 - 100e-12}]
+    set start [converter::clock_start]
+    return [list "" "* clock through a kit inverter, 50 ohm source" \
+        "vclk    clk_source 0 pulse($vddd 0 [expr {$start + $period / 2 - 50e-12}] 50p 50p $high $period)" \
+        "rclk    clk_source clk_drive 50" \
+        "xclk    clk clk_drive vddd 0 sg13g2_inv_4"]
+}
+
+# ----------------------------------------------------------------------------
 # Whole-converter deck
 # ----------------------------------------------------------------------------
 # The clock source drives a kit inverter through 50 ohm, so the source is the
@@ -364,7 +392,6 @@ proc converter::sample_pwl {mode levels sign} {
 proc converter::deck {root folder header netlist mode vdd vddd q_code levels calibration stop probes
         {options ""} {linearize 1} {raw_probes ""}} {
     set period [converter::period $mode]
-    set high [expr {$period / 2 - 100e-12}]
     set slow [expr {$mode eq "slow" ? $vddd : 0}]
     set vvp [file join $folder engine_cosim.vvp]
     file delete $vvp
@@ -391,20 +418,8 @@ proc converter::deck {root folder header netlist mode vdd vddd q_code levels cal
 
     # The operating point of the whole converter does not converge, so the
     # run starts from zero with the supplies ramping over 10 ns (uic).
+    lappend lines {*}[converter::supply_lines $vdd $vddd] {*}[converter::clock_lines $mode $vddd]
     set start [converter::clock_start]
-    set ramp [format %.4g $converter::ramp]
-    lappend lines "" "* supplies, references and bias" \
-        "vdda    vdda  0 pwl(0 0 $ramp $vdd)" \
-        "vddd    vddd  0 pwl(0 0 $ramp $vddd)" \
-        "vrefp   refp_source 0 0.8" "rrefp   refp_source refp 100" \
-        "vrefn   refn_source 0 0.4" "rrefn   refn_source refn 100" \
-        "vvcm    vcm_source  0 0.6" "rvcm    vcm_source  vcm  100" \
-        "ibias   ibias 0 10u" "rbias   ibias 0 1meg" "cbias   ibias 0 0.5p"
-
-    lappend lines "" "* clock through a kit inverter, 50 ohm source" \
-        "vclk    clk_source 0 pulse($vddd 0 [expr {$start + $period / 2 - 50e-12}] 50p 50p $high $period)" \
-        "rclk    clk_source clk_drive 50" \
-        "xclk    clk clk_drive vddd 0 sg13g2_inv_4"
 
     lappend lines "" "* control pins" \
         "vrst    rst_n 0 pwl(0 0 [expr {$start + 2.4 * $period}] 0 [expr {$start + 2.4 * $period + 100e-12}] $vddd)" \
@@ -549,4 +564,116 @@ proc converter::indices {first count} {
         lappend found $index
     }
     return $found
+}
+
+# ----------------------------------------------------------------------------
+# Analog core deck
+# ----------------------------------------------------------------------------
+# The core alone (bias, phases, drivers, SHA, both amplifiers and their
+# comparators), with the engine's five controls replayed from a schedule
+# instead of the co-simulated engine. Cycle k starts with the rising CLK
+# edge at cycle_start k, P1 first. As the engine does, SEL_SHA, SEL_CAL and
+# TRACK for cycle k move at the falling edge of cycle k-1, and FORCE and FD0
+# at the rising edge of cycle k, each 50 ps after the edge with 50 ps
+# transitions. The schedule is a list of cycles, each {sha cal track force
+# fd0} in 0 and 1.
+
+proc converter::cycle_start {mode cycle} {
+    set period [converter::period $mode]
+    return [expr {[converter::clock_start] + ($cycle + 0.5) * $period}]
+}
+
+proc converter::control_pwl {mode schedule column vddd} {
+    set period [converter::period $mode]
+    set first [lindex $schedule 0 $column]
+    if {$first ni {0 1}} {
+        error "schedule cycle 0 has '$first' for control $column"
+    }
+    set points [list 0 [expr {$first * $vddd}]]
+    set previous $first
+    for {set cycle 1} {$cycle < [llength $schedule]} {incr cycle} {
+        set entry [lindex $schedule $cycle]
+        if {[llength $entry] != 5} {
+            error "schedule cycle $cycle needs five controls: '$entry'"
+        }
+        set value [lindex $entry $column]
+        if {$value ni {0 1}} {
+            error "schedule cycle $cycle has '$value' for control $column"
+        }
+        if {$value == $previous} {
+            continue
+        }
+        # P1 controls pass the drivers' latch in the P2 before their cycle
+        set edge [converter::cycle_start $mode $cycle]
+        if {$column < 3} {
+            set edge [expr {$edge - $period / 2}]
+        }
+        set from [expr {$edge + 50e-12}]
+        lappend points [format %.5e $from] [expr {$previous * $vddd}] \
+                [format %.5e [expr {$from + 50e-12}]] [expr {$value * $vddd}]
+        set previous $value
+    }
+    return "pwl([join $points " "])"
+}
+
+# A level for each cycle in which the schedule tracks (signal) or selects
+# the calibration input (calibration). Each level after the first is set in
+# the middle of the P2 of the cycle that used the one before, while the SHA
+# holds and RA1 amplifies, with 1 ns edges.
+proc converter::schedule_pwl {mode schedule column levels sign} {
+    set period [converter::period $mode]
+    set cycles [lsearch -all -exact [lmap entry $schedule {lindex $entry $column}] 1]
+    if {[llength $cycles] != [llength $levels]} {
+        error "[llength $levels] levels for [llength $cycles] scheduled cycles"
+    }
+    set volts [lmap level $levels {format %.6g [expr {0.6 + $sign * $level / 2.0}]}]
+    set points [list 0 [lindex $volts 0]]
+    for {set index 1} {$index < [llength $cycles]} {incr index} {
+        set previous [lindex $cycles [expr {$index - 1}]]
+        set edge [expr {[converter::cycle_start $mode $previous] + 0.75 * $period}]
+        lappend points [format %.5e $edge] [lindex $volts [expr {$index - 1}]] \
+                [format %.5e [expr {$edge + 1e-9}]] [lindex $volts $index]
+    }
+    return "pwl([join $points " "])"
+}
+
+proc converter::core_deck {root header netlist mode vdd vddd schedule levels calibration stop
+        waves probes} {
+    set slow [expr {$mode eq "slow" ? $vddd : 0}]
+    set lines [list "* amendgain_adc analog core, $mode mode"]
+    foreach file [list $header $netlist] {
+        lappend lines ".include \"$file\""
+    }
+    foreach level {sha resamp core} {
+        lappend lines ".include \"[file join $root spice $level.spice]\""
+    }
+    lappend lines {*}[converter::supply_lines $vdd $vddd] {*}[converter::clock_lines $mode $vddd]
+
+    lappend lines "" "* engine controls from the schedule" "vslow   slow_bias 0 $slow"
+    foreach name {sel_sha sel_cal track force fd0} column {0 1 2 3 4} {
+        lappend lines [format "%-7s %s 0 %s" v$name $name \
+                [converter::control_pwl $mode $schedule $column $vddd]]
+    }
+
+    lappend lines "" "* signal and calibration inputs, 100 ohm a side" \
+        "vinp    inp_source 0 [converter::schedule_pwl $mode $schedule 2 $levels 1]" \
+        "vinn    inn_source 0 [converter::schedule_pwl $mode $schedule 2 $levels -1]" \
+        "rinp    inp_source inp 100" "rinn    inn_source inn 100" \
+        "vcalp   calp_source 0 [converter::schedule_pwl $mode $schedule 1 $calibration 1]" \
+        "vcaln   caln_source 0 [converter::schedule_pwl $mode $schedule 1 $calibration -1]" \
+        "rcalp   calp_source calp 100" "rcaln   caln_source caln 100"
+
+    lappend lines "" "xdut vdda 0 vddd inp inn calp caln refp refn vcm ibias clk" \
+        "+ slow_bias sel_sha sel_cal track force fd0 comp1 comp2 core"
+
+    set period [converter::period $mode]
+    set vectors [join [lmap name $probes {string cat v( $name )}] " "]
+    lappend lines "" ".control" \
+        "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
+        "save $vectors" \
+        "tran [expr {$period / 50}] $stop uic" \
+        "rusage all" \
+        "wrdata $waves $vectors" \
+        ".endc" ".end"
+    return [join $lines \n]
 }

@@ -1,5 +1,5 @@
 # ============================================================================
-# residue_bench.tcl -- residue range of the whole converter with mismatch
+# residue_bench.tcl -- residue range of the analog core with mismatch
 # ============================================================================
 # Usage: tclsh scripts/residue_bench.tcl  (run by signoff as a command bench,
 # once for each corner and mismatch sample)
@@ -25,39 +25,49 @@ if {[catch {
 }
 
 # ----------------------------------------------------------------------------
-# Inputs
+# Schedule and inputs
 # ----------------------------------------------------------------------------
-# The first slot after reset is a calibration slot with d0 forced to +1, so
-# the calibration input sits at the largest negative clipped dither to force
-# d0 against its sign. Two samples follow: one near half of full scale
-# whose first residue lands at COMP2's threshold in the second decision, and
-# one at COMP1's threshold in the first decision. The run ends after the
-# second sample's first two residues, 11.6 master cycles after the first
-# track phase, which keeps it short enough to run 30 times.
+# The analog core runs alone, with the engine's controls replayed cycle by
+# cycle, so the run holds only the slots that set the peaks. Cycle 1 starts
+# a calibration slot with d0 forced to +1 while the SHA tracks the first
+# sample, and the calibration input sits at the largest negative clipped
+# dither to force d0 against its sign. The first sample, near half of full
+# scale, starts its slot in cycle 3, and its first residue lands at COMP2's
+# threshold in the second decision. The second sample, tracked in cycle 4
+# and taken in cycle 5, sits at COMP1's threshold in the first decision.
+# The run ends after the second sample's first two residues.
 
 set mode   fast
 set period [converter::period $mode]
 set dither [expr {2.5 * 3.125e-3}]
-set levels {-0.2003 0.0005 0.0}
-set calibration [lrepeat [llength $levels] [expr {-$dither}]]
+set levels {-0.2003 0.0005}
+set calibration [list [expr {-$dither}]]
+
+#             sha cal track force fd0
+set schedule {
+    {0 0 0 0 0}
+    {0 1 1 1 1}
+    {0 0 0 0 0}
+    {1 0 0 0 0}
+    {0 0 1 0 0}
+    {1 0 0 0 0}
+    {0 0 0 0 0}
+}
 
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
-# q is preset to Cf/Cs, which moves no residue: residues depend only on the
-# decisions, and the engine only reconstructs with q. The waveforms keep
-# ngspice's own time points, because a residue read on a resampled grid at
-# the early fall mixes in the kick that follows it.
+# The waveforms keep ngspice's own time points, because a residue read on a
+# resampled grid at the early fall mixes in the kick that follows it.
 
-set q_code [expr {int(round(16.0 / 30.0 * 65536))}]
-set stop [expr {[converter::track_start $mode 0] + 11.6 * $period}]
-set probes [list xdut.xcore.ra1p xdut.xcore.ra1n xdut.xcore.ra2p xdut.xcore.ra2n \
-        xdut.xcore.p1e xdut.xcore.p2e]
+set stop [expr {[converter::cycle_start $mode 6] + 0.6 * $period}]
+set probes [list xdut.ra1p xdut.ra1n xdut.ra2p xdut.ra2n xdut.p1e xdut.p2e]
+set waves [file join $folder waves.txt]
 if {[catch {
-    set deck [converter::deck $root $folder $header $netlist $mode $vdd $vddd $q_code \
-            $levels $calibration $stop $probes "" 0]
+    set deck [converter::core_deck $root $header $netlist $mode $vdd $vddd $schedule \
+            $levels $calibration $stop $waves $probes]
     set log [spice::run $folder residue $deck]
-    set columns [measure::read_columns [file join $folder waves.txt]]
+    set columns [measure::read_columns $waves]
 } message]} {
     fail $message
 }
@@ -70,19 +80,19 @@ if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
 # Residues at the next stage's sampling instants
 # ----------------------------------------------------------------------------
 # RA2 samples RA1's output when P2E falls, and RA1 samples RA2's output when
-# P1E falls. Instants before the first slot are left out.
+# P1E falls. Instants before the calibration slot are left out.
 
 set times [dict get $columns time]
-set from [converter::track_start $mode 0]
+set from [converter::cycle_start $mode 1]
 foreach {name phase} {ra1 p2e ra2 p1e} {
     set instants {}
-    foreach pulse [measure::pulses $times [dict get $columns v(xdut.xcore.$phase)] [expr {$vddd / 2}]] {
+    foreach pulse [measure::pulses $times [dict get $columns v(xdut.$phase)] [expr {$vddd / 2}]] {
         if {[lindex $pulse 1] > $from} {
             lappend instants [lindex $pulse 1]
         }
     }
-    if {[catch {measure::sampled_peak $times [dict get $columns v(xdut.xcore.${name}p)] \
-            [dict get $columns v(xdut.xcore.${name}n)] $instants} result]} {
+    if {[catch {measure::sampled_peak $times [dict get $columns v(xdut.${name}p)] \
+            [dict get $columns v(xdut.${name}n)] $instants} result]} {
         fail "$name: $result"
     }
     lassign $result peak($name) when($name)
