@@ -14,7 +14,7 @@ BLOCKS    := bench/blocks.toml
 BENCHES   := ota_dc ota_step strongarm switches sha resamp phasegen ra_loop sha_loop startup noise
 CROSSINGS := ss_1p08V_m40C ff_1p08V_85C tt_wcs_1p20V_27C tt_bcs_1p20V_27C
 
-LAYOUTS   := ra_caps ota ra_switches
+LAYOUTS   := ra_caps ota ra_switches ra_core
 RA_CELLS  := ota ra_caps ra_switches
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -52,6 +52,8 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
 	@grep '^AREA' build/layout/$*.log
 	@test -s $@ || { echo "Magic wrote no layout for $*"; exit 1; }
+
+build/layout/ra_core.mag: $(RA_CELLS:%=build/layout/%.mag)
 
 # The PNG in doc/ is committed with this rule
 layout-plot: layout
