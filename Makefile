@@ -55,15 +55,16 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl
 
 build/layout/ra_core.mag: $(RA_CELLS:%=build/layout/%.mag)
 
-# The PNG in doc/ is committed with this rule
+# The PNGs in doc/ are committed with this rule
 layout-plot: layout
 	klayout -zz -rd gds=build/layout/ra_caps.gds -rd png=doc/ra_caps.png -r layout/plot.py
+	klayout -zz -rd gds=build/layout/ra_core.gds -rd png=doc/ra_core.png -r layout/plot.py
 
-resamp-signoff: layout
+resamp-signoff: netlists layout
 	signoff run signoff/resamp.toml
 
 # Schematic margins of the residue amplifier loop at every corner
-ra-loop-schematic: layout
+ra-loop-schematic: netlists layout
 	for corner in tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C; do \
 	    signoff sim signoff/resamp.toml ra_loop --schematic --corner $$corner || exit 1; \
 	done

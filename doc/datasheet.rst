@@ -676,17 +676,21 @@ nothing from VDDD.
 6. Area
 -------
 
-Of the macro the three leaves of the residue amplifier are drawn, in Magic
-from the kit's device generators: the op-amp (ota), the capacitor array
-(ra_caps) and the switch cell (ra_switches). The array's 122 cap_cmim units
+Of the macro the residue amplifier without its comparator is drawn, in
+Magic from the kit's device generators: the op-amp (ota), the capacitor
+array (ra_caps), the switch cell (ra_switches) and ra_core, which joins
+them. The array's 122 cap_cmim units
 (3.8 um square, 3.82 um for the Cf units) form a 9 by 15 common-centroid
 pattern inside a ring of dummies, and every capacitor (Cs, Cr and Cf of each
 side) has its centroid at the array centre. The op-amp's halves mirror
 about its centre with the pair, switches, cascodes and loads interleaved in
 ABBA order, and the switch cell's halves mirror about its middle. The
 following table gives their sizes from ``make layout`` and ``signoff run
-signoff/resamp.toml`` (README, section 7). ra_core, which joins them, is not
-drawn yet.
+signoff/resamp.toml`` (README, section 7). In ra_core the array and the
+op-amp sit side by side above the switch cell, and every join is made in
+one channel between them. The summing nodes run on Metal5 over a strip of
+that channel with no Metal3 under it, and the control lines stay in the
+switch cell.
 
 .. list-table::
    :header-rows: 1
@@ -712,14 +716,22 @@ drawn yet.
      - 3 723 um²
      - 0 errors
      - match
+   * - ra_core
+     - 202.0 um x 177.1 um
+     - 35 764 um²
+     - 0 errors
+     - match
 
-The layout plot below is drawn from the Magic layout by ``make layout-plot``
-in KLayout.
+The layout plots below are drawn from the Magic layouts by ``make
+layout-plot`` in KLayout.
 
 .. image:: ra_caps.png
    :alt: Layout of the ra_caps capacitor array
 
-The macro as a whole is not drawn yet. ra_core, the SHA, the comparators,
+.. image:: ra_core.png
+   :alt: Layout of ra_core, the residue amplifier without its comparator
+
+The macro as a whole is not drawn yet. The SHA, the comparators,
 the bias, the phase generator, the drivers and the floorplan have no
 layout, so the area of the macro is not known. The engine
 alone, routed by the stock OpenROAD flow in ``make engine-flow``, has
@@ -807,9 +819,10 @@ figure of each.
      - Best figures
    * - layout_ra1
      - partly built
-     - ota, ra_caps and ra_switches are drawn (0 DRC errors and an LVS
-       match each, 8 935, 13 251 and 3 723 um²). ra_core is not drawn, and
-       the converter's rows still use the schematics
+     - ota, ra_caps, ra_switches and ra_core, which joins them, are drawn
+       (0 DRC errors and an LVS match each, 8 935, 13 251, 3 723 and
+       35 764 um²). The converter configuration still simulates the
+       schematics
    * - model_full
      - partly built
      - The model takes its noise from .noise of each phase, but it has no

@@ -362,10 +362,9 @@ version, as the README's results section describes.
        them in the drawn residue amplifier.
      - high
      - The assembly ra_core is listed too.
-     - signoff/resamp.toml lists ota, ra_caps, ra_switches and ra_core.
-       The three leaves are drawn (DRC clean, LVS match each), and ra_core
-       is not, so the wiring between the leaves is not checked yet
-       (pending, layout_ra1).
+     - signoff/resamp.toml lists ota, ra_caps, ra_switches and ra_core,
+       and all four are drawn (DRC clean, LVS match each), so the wiring
+       between the leaves is checked against spice/ra_core.spice.
    * - R24
      - Once the converter takes the layout, the schematic phase margins are
        no longer shown.

@@ -1,7 +1,7 @@
 # ============================================================================
 # plot.py -- PNG of a drawn cell from its GDS, for the README
 # ============================================================================
-# Run by make layout-plot, which writes doc/ra_caps.png.
+# Run by make layout-plot, which writes doc/ra_caps.png and doc/ra_core.png.
 
 import pya
 

@@ -236,9 +236,9 @@ loads, and the four loop margins of ra_loop with every drawn cell extracted.
 `make ra-loop-schematic` prints the same margins on the schematics at the
 three corners.
 
-The three leaves are drawn, and ra_core, which joins them, is not. Its 122 cap_cmim units (3.8 um
-square, and 3.82 um for the Cf units) form a 9 by 15 pattern inside a ring
-of dummies. Every capacitor
+The three leaves and ra_core, which joins them, are drawn. The array's
+122 cap_cmim units (3.8 um square, and 3.82 um for the Cf units) form a 9
+by 15 pattern inside a ring of dummies. Every capacitor
 (Cs, Cr and Cf of each side) has its centroid exactly at the array centre,
 which `tests/layout_test.tcl` checks. The top plates reach TopMetal1 lines
 between the rows, XP and XN in turn, and the bottom plates reach Metal3
@@ -252,21 +252,36 @@ EXTBlock and nSD marks, so `layout/ota.tcl` writes those two marks as a
 small GDS cell and reads it back. The switch cell is one row over a Metal2
 channel, with the negative half drawn from the positive half's lists
 mirrored about the SHORT switch in the middle, so both sides see the same
-junctions and charge injection. The following table gives the drawn cells,
-as `make layout` and the last `signoff run signoff/resamp.toml` report
-them.
+junctions and charge injection.
+
+ra_core places the switch cell at the bottom, the array above its left part
+and the op-amp, flipped so that its pins face down, above its right part.
+All joins are made in one channel between them, with Metal3 tracks along
+it and Metal4 columns across it. XP and XN run on Metal5 above the channel,
+over a strip with no Metal3 under it, and rise from the switch cell at
+equal offsets from its centre. Because the array's XN bus is on the side
+away from the op-amp, the XN line is 163 um long and the XP line 83 um.
+Control lines and switch inputs leave the switch cell on its own tracks, to
+the left edge and the bottom, and never enter the channel. The following
+table gives the drawn cells, as `make layout` and the last `signoff run
+signoff/resamp.toml` report them.
 
 | Cell | Script | Size | Area | DRC | LVS |
 |---|---|---|---|---|---|
 | ra_caps | `layout/ra_caps.tcl` | 138.3 um x 95.8 um | 13 251 um2 | 0 errors | match |
 | ota | `layout/ota.tcl` | 61.2 um x 145.9 um | 8 935 um2 | 0 errors | match |
 | ra_switches | `layout/ra_switches.tcl` | 200.2 um x 18.6 um | 3 723 um2 | 0 errors | match |
-| ra_core | not drawn yet (`spice/ra_core.spice` holds its netlist) | | | | |
+| ra_core | `layout/ra_core.tcl` | 202.0 um x 177.1 um | 35 764 um2 | 0 errors | match |
 
 ![ra_caps layout](doc/ra_caps.png)
 
-The plot is made by `make layout-plot` (`layout/plot.py` in KLayout). Magic
-extracts 56 fF from each summing node of the array to VSS and 52 fF
+![ra_core layout](doc/ra_core.png)
+
+Both plots are made by `make layout-plot` (`layout/plot.py` in KLayout).
+ra_core is judged against `spice/ra_core.spice`, which instantiates the
+three leaves. The ra_loop bench joins the extracted leaves in its own deck,
+so the channel wiring of ra_core is not in its figures. Magic extracts
+56 fF from each summing node of the array to VSS and 52 fF
 between XP and XN, where the schematic estimates 8 fF, and 150 fF on OUTP
 and 160 fF on OUTN. The op-amp adds 1.34 pF of wiring in all, and the
 switch cell 0.67 pF. With the three leaves extracted, `signoff sim
