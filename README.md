@@ -279,8 +279,11 @@ signoff/resamp.toml` report them.
 
 Both plots are made by `make layout-plot` (`layout/plot.py` in KLayout).
 ra_core is judged against `spice/ra_core.spice`, which instantiates the
-three leaves. The ra_loop bench joins the extracted leaves in its own deck,
-so the channel wiring of ra_core is not in its figures. Magic extracts
+three leaves. Magic extracts 3.19 pF of wiring from ra_core, 0.33 pF more
+than from its three leaves apart (pex in the `signoff run
+signoff/resamp.toml` of this version). The ra_loop bench joins the extracted
+leaves in its own deck, so that channel wiring is not in its figures. Magic
+extracts
 56 fF from each summing node of the array to VSS and 52 fF
 between XP and XN, where the schematic estimates 8 fF, and 150 fF on OUTP
 and 160 fF on OUTN. The op-amp adds 1.34 pF of wiring in all, and the
