@@ -14,7 +14,7 @@ BLOCKS    := bench/blocks.toml
 BENCHES   := ota_dc ota_step strongarm switches sha resamp phasegen ra_loop sha_loop startup noise
 CROSSINGS := ss_1p08V_m40C ff_1p08V_85C tt_wcs_1p20V_27C tt_bcs_1p20V_27C
 
-LAYOUTS   := ra_caps ota ra_switches
+LAYOUTS   := ra_caps ota ra_switches ra_core
 RA_CELLS  := ota ra_caps ra_switches
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -53,15 +53,18 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	@grep '^AREA' build/layout/$*.log
 	@test -s $@ || { echo "Magic wrote no layout for $*"; exit 1; }
 
-# The PNG in doc/ is committed with this rule
+build/layout/ra_core.mag: $(RA_CELLS:%=build/layout/%.mag)
+
+# The PNGs in doc/ are committed with this rule
 layout-plot: layout
 	klayout -zz -rd gds=build/layout/ra_caps.gds -rd png=doc/ra_caps.png -r layout/plot.py
+	klayout -zz -rd gds=build/layout/ra_core.gds -rd png=doc/ra_core.png -r layout/plot.py
 
-resamp-signoff: layout
+resamp-signoff: netlists layout
 	signoff run signoff/resamp.toml
 
 # Schematic margins of the residue amplifier loop at every corner
-ra-loop-schematic: layout
+ra-loop-schematic: netlists layout
 	for corner in tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C; do \
 	    signoff sim signoff/resamp.toml ra_loop --schematic --corner $$corner || exit 1; \
 	done
