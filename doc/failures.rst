@@ -192,6 +192,16 @@ from schematic simulations with ``signoff sim`` at the corner named.
    against the largest dither and two samples at the comparators'
    thresholds, 15 master cycles after the first track phase.
 
+   Those 30 runs still took 500 to 750 s of analysis each in CI, about
+   300 CPU minutes, because every one carried the engine's reset and queue
+   ahead of the slots that matter. The bench now runs the analog core
+   alone, with the engine's five controls replayed from a schedule that
+   holds only the calibration slot and the two threshold samples, seven
+   master cycles after the start-up hold. At tt_1p20V_27C (two mismatch
+   samples) and ff_1p32V_85C (eight) it gives the peaks of the whole
+   converter within 0.11 %, in 131 to 293 s of analysis on a loaded
+   machine.
+
 3.13 Codes 16 and 239 off by 2 LSB with the first-cut op-amp under Gear
    With Gear at reltol 1e-3 (3.10) and the residue chain of 3.9, the
    first-cut circuit gave codes 16, 49, 80, 112, 144, 174, 206 and 237 at

@@ -24,10 +24,9 @@ proc fail {message} {
 set settings {
     gear_5e-5  {.option method=gear reltol=5e-5}
     gear_1e-4  {.option method=gear reltol=1e-4}
-    gear_3e-4  {.option method=gear reltol=3e-4}
     gear_1e-3  {.option method=gear reltol=1e-3}
-    trap_1e-3  {.option method=trap reltol=1e-3}
-    trap_3e-3  {.option method=trap reltol=3e-3}
+    gear_2e-3  {.option method=gear reltol=2e-3}
+    gear_4e-3  {.option method=gear reltol=4e-3}
 }
 set references {gear_5e-5 gear_1e-4}
 
@@ -105,12 +104,18 @@ while {[llength $queue] || [llength $running]} {
             fail "$name: $message"
         }
     }
-    set next {}
-    foreach entry [lrange $running 1 end] {
-        lappend next $entry
+    # The first run to end frees its slot
+    set index -1
+    while {$index < 0} {
+        set index [lsearch -index 1 -exact [lmap entry $running {
+            list [lindex $entry 0] [spice::done [lindex $entry 1]]
+        }] 1]
+        if {$index < 0} {
+            after 5000
+        }
     }
-    lassign [lindex $running 0] name run
-    set running $next
+    lassign [lindex $running $index] name run
+    set running [lreplace $running $index $index]
     if {[catch {spice::wait $run} log]} {
         fail "$name: $log"
     }

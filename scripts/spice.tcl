@@ -66,6 +66,24 @@ proc spice::start {folder name deck} {
     return [list $pipe $log $name]
 }
 
+# A run is done once its ngspice has exited, which leaves it a zombie until
+# wait closes the pipe.
+proc spice::done {run} {
+    set pipe [lindex $run 0]
+    foreach process [pid $pipe] {
+        set stat /proc/$process/stat
+        if {[file readable $stat]} {
+            set channel [open $stat]
+            set fields [read $channel]
+            close $channel
+            if {[lindex [regsub {^.*\) } $fields ""] 0] ne "Z"} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
 proc spice::wait {run} {
     lassign $run pipe log name
     set status [catch {close $pipe} message]

@@ -26,3 +26,13 @@ check wrap_one_end  {[llength [lsearch -all $lines .end]] == 1 && [lindex $lines
 # Settings outside signoff stop with a message
 unset -nocomplain env(SIGNOFF_NONE)
 check missing_setting {[catch {spice::setting SIGNOFF_NONE}]}
+
+# A run counts as done only once its process has exited
+set short [list [open "|sleep 0.2" w] /dev/null short]
+set long  [list [open "|sleep 30" w] /dev/null long]
+after 1500
+check done_ended   {[spice::done $short]}
+check done_running {![spice::done $long]}
+close [lindex $short 0]
+exec kill [pid [lindex $long 0]]
+catch {close [lindex $long 0]}
