@@ -18,7 +18,7 @@ LAYOUTS   := ra_caps ota ra_switches
 RA_CELLS  := ota ra_caps ra_switches
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists rtl test converter engine engine-flow signoff setting-study resamp bridge-delay gain-sweep blocks crossings mismatch-blocks clean
+.PHONY: all netlists rtl test converter engine engine-flow signoff setting-study resamp bridge-delay gain-sweep blocks crossings mismatch-blocks mismatch-table clean
 .PHONY: layout layout-plot resamp-signoff ra-loop-schematic datasheet-plots
 
 all: netlists rtl layout
@@ -113,6 +113,11 @@ resamp: all
 mismatch-blocks: all
 	signoff sim $(STUDIES) strongarm --corner tt_1p20V_27C --samples 10
 	signoff sim $(STUDIES) resamp_fast --corner tt_1p20V_27C --samples 10
+
+# The model's mismatch table from the values that mismatch-blocks leaves
+mismatch-table:
+	tclsh scripts/mismatch_table.tcl build/signoff/studies.sim.strongarm/spec/values.csv \
+	    build/signoff/studies.sim.resamp_fast/spec/values.csv
 
 # dc_fast at CORNER with every engine output 1 ns late at its bridge
 bridge-delay: all

@@ -26,9 +26,10 @@ module core_model (
     real g1[2], g2[2];
     real r1[2], r2[2];
     real cubic1[2], cubic2[2];
-    real vos1[2], vos2[2];
+    real vos1[2], vos2[2], vos1_fresh[2];
+    real comp_noise[2];
     real off1[2], off2[2];
-    real sha_gain[2], sha_offset[2];
+    real sha_gain[2], sha_offset[2], sha_cubic[2];
     real noise[2];
 
     // Quarter bias with the fast clock still running leaves the amplifiers
@@ -57,10 +58,14 @@ module core_model (
             cubic2[m]     = mode_arg("cubic2", m, 0.0);
             vos1[m]       = mode_arg("vos1", m, 0.0);
             vos2[m]       = mode_arg("vos2", m, 0.0);
+            // COMP1 on a fresh input (SHA or CAL) sits at their common mode
+            vos1_fresh[m] = mode_arg("vos1_fresh", m, vos1[m]);
+            comp_noise[m] = mode_arg("comp_noise", m, 0.0);
             off1[m]       = mode_arg("off1", m, 0.0);
             off2[m]       = mode_arg("off2", m, 0.0);
             sha_gain[m]   = mode_arg("sha_gain", m, 1.0);
             sha_offset[m] = mode_arg("sha_offset", m, 0.0);
+            sha_cubic[m]  = mode_arg("sha_cubic", m, 0.0);
             noise[m]      = mode_arg("noise", m, 0.0);
         end
 
@@ -78,7 +83,8 @@ module core_model (
     // Helpers
     // ------------------------------------------------------------------------
 
-    // noise is input-referred and drawn at every sampling instant
+    // noise is input-referred and drawn at every sampling instant, and
+    // comp_noise at every decision
     function real gaussian(input real rms);
         if (rms == 0.0) return 0.0;
         return rms * $dist_normal(seed, 0, 1000000) / 1.0e6;
@@ -101,6 +107,7 @@ module core_model (
     real  sha_held;
     real  v1, v2, out1, out2;
     real  gain1, gain2, ref1, ref2;
+    real  threshold1;
     logic d1, d2;
 
     initial begin
@@ -135,7 +142,7 @@ module core_model (
         pick_mode();
 
         v2 = out1 + gaussian(noise[mode]);
-        d2 = (v2 > vos2[mode]);
+        d2 = (v2 + gaussian(comp_noise[mode]) > vos2[mode]);
         comp2 <= #(comp_delay) d2;
         out2 = residue(v2, d2, gain2, ref2, cubic2[mode], off2[mode]);
 
@@ -159,9 +166,11 @@ module core_model (
         v1 = v1 + gaussian(noise[mode]);
 
         if (p1_track)
-            sha_held = sha_gain[mode] * vin + sha_offset[mode] + gaussian(noise[mode]);
+            sha_held = sha_gain[mode] * (vin + sha_cubic[mode] * vin * vin * vin)
+                     + sha_offset[mode] + gaussian(noise[mode]);
 
-        d1 = (v1 > vos1[mode]);
+        threshold1 = (p1_sha || p1_cal) ? vos1_fresh[mode] : vos1[mode];
+        d1 = (v1 + gaussian(comp_noise[mode]) > threshold1);
         comp1 <= #(comp_delay) d1;
         out1 = residue(v1, force_d0 ? fd0 : d1, gain1, ref1, cubic1[mode], off1[mode]);
     end

@@ -1,5 +1,5 @@
 # ============================================================================
-# chain.tcl -- residue chain pairs and straight-line fits
+# chain.tcl -- residue chain pairs, residue and SHA tracking fits
 # ============================================================================
 
 namespace eval chain {
@@ -73,16 +73,94 @@ proc chain::pairs {events} {
 }
 
 # ----------------------------------------------------------------------------
-# Straight-line fit
+# Least squares
 # ----------------------------------------------------------------------------
-# output = g input - d r vref + offset, by least squares over all pairs.
-# Returns g, r, offset, the worst residual (V) and the pair count. Both signs
-# of d and three distinct inputs at least are needed.
+# rows is a list of regressor rows and values the measured value of each.
+# Returns the coefficients, one a column, from the normal equations.
+
+proc chain::least_squares {rows values} {
+    set columns [llength [lindex $rows 0]]
+    if {[llength $rows] != [llength $values] || [llength $rows] < $columns} {
+        error "least squares needs a value for each of $columns rows or more"
+    }
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j <= $columns} {incr j} {
+            set a($i,$j) 0.0
+        }
+    }
+    foreach row $rows value $values {
+        if {[llength $row] != $columns} {
+            error "a regressor row of [llength $row] columns among rows of $columns"
+        }
+        for {set i 0} {$i < $columns} {incr i} {
+            for {set j 0} {$j < $columns} {incr j} {
+                set a($i,$j) [expr {$a($i,$j) + [lindex $row $i] * [lindex $row $j]}]
+            }
+            set a($i,$columns) [expr {$a($i,$columns) + [lindex $row $i] * $value}]
+        }
+    }
+
+    # Gauss-Jordan with partial pivoting, each row scaled by its diagonal
+    # first so that columns of very different size pivot fairly
+    for {set i 0} {$i < $columns} {incr i} {
+        set scale($i) [expr {sqrt($a($i,$i))}]
+        if {$scale($i) < 1e-30} {
+            error "the fit is singular"
+        }
+    }
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $columns} {incr j} {
+            set a($i,$j) [expr {$a($i,$j) / ($scale($i) * $scale($j))}]
+        }
+        set a($i,$columns) [expr {$a($i,$columns) / $scale($i)}]
+    }
+    for {set column 0} {$column < $columns} {incr column} {
+        set pivot $column
+        for {set i [expr {$column + 1}]} {$i < $columns} {incr i} {
+            if {abs($a($i,$column)) > abs($a($pivot,$column))} {
+                set pivot $i
+            }
+        }
+        if {abs($a($pivot,$column)) < 1e-12} {
+            error "the fit is singular"
+        }
+        for {set j 0} {$j <= $columns} {incr j} {
+            set swap $a($column,$j)
+            set a($column,$j) $a($pivot,$j)
+            set a($pivot,$j) $swap
+        }
+        for {set i 0} {$i < $columns} {incr i} {
+            if {$i == $column} {
+                continue
+            }
+            set factor [expr {$a($i,$column) / $a($column,$column)}]
+            for {set j $column} {$j <= $columns} {incr j} {
+                set a($i,$j) [expr {$a($i,$j) - $factor * $a($column,$j)}]
+            }
+        }
+    }
+    set coefficients {}
+    for {set i 0} {$i < $columns} {incr i} {
+        lappend coefficients [expr {$a($i,$columns) / $a($i,$i) / $scale($i)}]
+    }
+    return $coefficients
+}
+
+# ----------------------------------------------------------------------------
+# Residue fits
+# ----------------------------------------------------------------------------
+# The straight line is output = g input - d r vref + offset, by least squares
+# over all pairs. The cubic fit adds the model's third-order term,
+# output = g (input + cubic input^3) - d r vref + offset, with cubic relative
+# and in 1/V^2. Returns g, r, offset, the worst residual (V) and the pair
+# count of the line, and the same four figures of the cubic fit under
+# cubic_g, cubic_r, cubic_offset and cubic_worst with cubic itself. Both
+# signs of d and four distinct inputs at least are needed.
 
 proc chain::fit {pairs} {
     variable vref
-    if {[llength $pairs] < 4} {
-        error "a fit needs four pairs or more, got [llength $pairs]"
+    if {[llength $pairs] < 5} {
+        error "a fit needs five pairs or more, got [llength $pairs]"
     }
     set signs {}
     set levels {}
@@ -100,64 +178,34 @@ proc chain::fit {pairs} {
     if {[llength [lsort -unique $signs]] < 2} {
         error "the pairs hold one sign of d only"
     }
-    if {[llength [lsort -unique $levels]] < 3} {
-        error "the pairs hold fewer than three distinct inputs"
+    if {[llength [lsort -unique $levels]] < 4} {
+        error "the pairs hold fewer than four distinct inputs"
     }
 
-    # normal equations for the columns input, -d vref and 1
-    for {set i 0} {$i < 3} {incr i} {
-        for {set j 0} {$j < 4} {incr j} {
-            set a($i,$j) 0.0
-        }
-    }
+    set lines {}
+    set cubics {}
+    set outputs {}
     foreach pair $pairs {
         lassign $pair input output d
-        set row [list $input [expr {-$d * $vref}] 1.0]
-        for {set i 0} {$i < 3} {incr i} {
-            for {set j 0} {$j < 3} {incr j} {
-                set a($i,$j) [expr {$a($i,$j) + [lindex $row $i] * [lindex $row $j]}]
-            }
-            set a($i,3) [expr {$a($i,3) + [lindex $row $i] * $output}]
-        }
+        lappend lines  [list $input [expr {-$d * $vref}] 1.0]
+        lappend cubics [list $input [expr {$input ** 3}] [expr {-$d * $vref}] 1.0]
+        lappend outputs $output
     }
-
-    # Gauss-Jordan with partial pivoting
-    for {set column 0} {$column < 3} {incr column} {
-        set pivot $column
-        for {set i [expr {$column + 1}]} {$i < 3} {incr i} {
-            if {abs($a($i,$column)) > abs($a($pivot,$column))} {
-                set pivot $i
-            }
-        }
-        if {abs($a($pivot,$column)) < 1e-15} {
-            error "the fit is singular"
-        }
-        for {set j 0} {$j < 4} {incr j} {
-            set swap $a($column,$j)
-            set a($column,$j) $a($pivot,$j)
-            set a($pivot,$j) $swap
-        }
-        for {set i 0} {$i < 3} {incr i} {
-            if {$i == $column} {
-                continue
-            }
-            set factor [expr {$a($i,$column) / $a($column,$column)}]
-            for {set j $column} {$j < 4} {incr j} {
-                set a($i,$j) [expr {$a($i,$j) - $factor * $a($column,$j)}]
-            }
-        }
-    }
-    set g      [expr {$a(0,3) / $a(0,0)}]
-    set r      [expr {$a(1,3) / $a(1,1)}]
-    set offset [expr {$a(2,3) / $a(2,2)}]
+    lassign [chain::least_squares $lines $outputs] g r offset
+    lassign [chain::least_squares $cubics $outputs] cubic_g third cubic_r cubic_offset
 
     set worst 0.0
-    foreach pair $pairs {
-        lassign $pair input output d
-        set error [expr {$output - ($g * $input - $d * $r * $vref + $offset)}]
+    set cubic_worst 0.0
+    foreach line $lines cubic $cubics output $outputs {
+        set error [expr {$output - ($g * [lindex $line 0] + $r * [lindex $line 1] + $offset)}]
         set worst [expr {max($worst, abs($error))}]
+        set error [expr {$output - ($cubic_g * [lindex $cubic 0] + $third * [lindex $cubic 1]
+                + $cubic_r * [lindex $cubic 2] + $cubic_offset)}]
+        set cubic_worst [expr {max($cubic_worst, abs($error))}]
     }
-    return [dict create g $g r $r offset $offset worst $worst count [llength $pairs]]
+    return [dict create g $g r $r offset $offset worst $worst count [llength $pairs] \
+            cubic [expr {$third / $cubic_g}] cubic_g $cubic_g cubic_r $cubic_r \
+            cubic_offset $cubic_offset cubic_worst $cubic_worst]
 }
 
 # ----------------------------------------------------------------------------
@@ -226,4 +274,70 @@ proc chain::step_errors {residues start half {gain ""}} {
         }
     }
     return $errors
+}
+
+# ----------------------------------------------------------------------------
+# SHA tracking fit
+# ----------------------------------------------------------------------------
+# samples is a list of {time held}: the instant at which the SHA samples a
+# sine of amplitude volts and frequency hertz, and the value that it holds
+# from it. The input at that instant is v = amplitude sin(2 pi f t + phase).
+# The fit is held = offset + k v + k' v' + k3 v^3 + k3' v'^3, where v' is the
+# quadrature input (cos in place of sin), which takes up the tracking delay.
+# The model has only an in-phase cubic, so cubic carries the whole third
+# order, hypot(k3, k3') / hypot(k, k'), with the sign of k3 / k. Returns
+# gain, delay_s, offset, cubic, cubic_inphase, cubic_quadrature, worst (V)
+# and count. Six samples at distinct phases at least are needed.
+
+proc chain::tracking_fit {samples amplitude frequency {phase 0.0}} {
+    foreach {name value} [list amplitude $amplitude frequency $frequency phase $phase] {
+        if {![string is double -strict $value]} {
+            error "the $name of the sine is not a number: '$value'"
+        }
+    }
+    if {$amplitude <= 0 || $frequency <= 0} {
+        error "the sine needs a positive amplitude and frequency"
+    }
+    if {[llength $samples] < 6} {
+        error "a tracking fit needs six samples or more, got [llength $samples]"
+    }
+    set pi [expr {acos(-1)}]
+    set rows {}
+    set values {}
+    set angles {}
+    foreach sample $samples {
+        if {[llength $sample] != 2 || ![string is double -strict [lindex $sample 0]]
+                || ![string is double -strict [lindex $sample 1]]} {
+            error "garbled sample '$sample'"
+        }
+        lassign $sample time held
+        set angle [expr {2 * $pi * $frequency * $time + $phase}]
+        set in   [expr {$amplitude * sin($angle)}]
+        set quad [expr {$amplitude * cos($angle)}]
+        lappend rows [list 1.0 $in $quad [expr {$in ** 3}] [expr {$quad ** 3}]]
+        lappend values $held
+        lappend angles [format %.3f [expr {fmod(fmod($angle, 2 * $pi) + 2 * $pi, 2 * $pi)}]]
+    }
+    if {[llength [lsort -unique $angles]] < 6} {
+        error "the samples hold fewer than six distinct phases"
+    }
+    lassign [chain::least_squares $rows $values] offset k quadrature k3 k3_quadrature
+
+    set worst 0.0
+    foreach row $rows held $values {
+        set error $held
+        foreach coefficient [list $offset $k $quadrature $k3 $k3_quadrature] column $row {
+            set error [expr {$error - $coefficient * $column}]
+        }
+        set worst [expr {max($worst, abs($error))}]
+    }
+    set gain [expr {hypot($k, $quadrature)}]
+    set sign [expr {$k3 * $k < 0 ? -1.0 : 1.0}]
+    return [dict create gain $gain \
+            delay_s [expr {atan2(-$quadrature, $k) / (2 * $pi * $frequency)}] \
+            offset $offset \
+            cubic [expr {$sign * hypot($k3, $k3_quadrature) / $gain}] \
+            cubic_inphase [expr {$k3 / $gain}] \
+            cubic_quadrature [expr {$k3_quadrature / $gain}] \
+            worst $worst count [llength $samples]]
 }

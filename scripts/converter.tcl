@@ -18,6 +18,9 @@ namespace eval converter {
     # Delay added to every engine output at its bridge, in seconds
     variable bridge_delay 0
 
+    # Input-referred comparator noise, an estimate (V rms, doc/model.rst)
+    variable comparator_noise 0.5e-3
+
     # Engine controls at the drivers' latches and the phase that each gates.
     # A control latched in P2 acts in P1 and must move only while P1 is low,
     # and the reverse.
@@ -86,7 +89,7 @@ proc converter::digest {root header netlist mode vdd vddd} {
     }
     foreach path [lsort [glob -directory $root spice/*.spice rtl/*.sv scripts/chain.tcl \
             scripts/converter.tcl scripts/measure.tcl scripts/spice.tcl \
-            bench/strongarm.sp bench/sha.sp bench/noise.sp]] {
+            bench/strongarm.sp bench/sha.sp bench/sha_sine.sp bench/noise.sp]] {
         lappend parts [converter::read_file $path]
     }
     return [sha1::sha1 -hex [join $parts \x00]]
@@ -124,13 +127,20 @@ proc converter::block_parameters {root folder header netlist mode vdd vddd} {
 }
 
 proc converter::run_blocks {root folder header netlist mode vdd vddd} {
-    set decks {strongarm sha noise}
+    variable comparator_noise
+    set decks {strongarm sha sha_sine noise}
     set runs {}
     foreach name $decks {
         set body [spice::bench_body [file join $root bench $name.sp]]
         if {$name eq "noise" && $mode eq "slow"} {
             set body [converter::replace_once $body ".param quarter=0" ".param quarter=1" \
                     bench/noise.sp]
+        }
+        if {$name eq "sha_sine" && $mode eq "slow"} {
+            set body [converter::replace_once $body ".param quarter=0" ".param quarter=1" \
+                    bench/sha_sine.sp]
+            set body [converter::replace_once $body ".param per=25n" ".param per=100n" \
+                    bench/sha_sine.sp]
         }
         set text [spice::wrap "$name block bench" [list $header $netlist] $body]
         set text [string map [list {$ROOT} $root] $text]
@@ -142,25 +152,68 @@ proc converter::run_blocks {root folder header netlist mode vdd vddd} {
         dict set logs $name [spice::wait $run]
     }
 
-    set comparator [measure::figures [dict get $logs strongarm] {offset_lo_mv}]
+    set comparator [measure::figures [dict get $logs strongarm] {offset_lo_mv offset_hi_mv}]
     set sha [measure::figures [dict get $logs sha] {gain_error_pct offset_mv}]
-    set vos [expr {[dict get $comparator offset_lo_mv] * 1e-3}]
+    lassign [converter::sha_tracking [dict get $logs sha_sine]] tracking tracking_report
     lassign [converter::held_noise [dict get $logs noise]] noise noise_report
     set parameters [dict create \
-            g1         [dict get $chain ra1 g] \
-            g2         [dict get $chain ra2 g] \
-            r1         [dict get $chain ra1 r] \
-            r2         [dict get $chain ra2 r] \
-            off1       [dict get $chain ra1 offset] \
-            off2       [dict get $chain ra2 offset] \
-            vos1       $vos \
-            vos2       $vos \
+            g1         [dict get $chain ra1 cubic_g] \
+            g2         [dict get $chain ra2 cubic_g] \
+            r1         [dict get $chain ra1 cubic_r] \
+            r2         [dict get $chain ra2 cubic_r] \
+            off1       [dict get $chain ra1 cubic_offset] \
+            off2       [dict get $chain ra2 cubic_offset] \
+            cubic1     [dict get $chain ra1 cubic] \
+            cubic2     [dict get $chain ra2 cubic] \
+            vos1       [expr {[dict get $comparator offset_lo_mv] * 1e-3}] \
+            vos2       [expr {[dict get $comparator offset_lo_mv] * 1e-3}] \
+            vos1_fresh [expr {[dict get $comparator offset_hi_mv] * 1e-3}] \
+            comp_noise $comparator_noise \
             sha_gain   [expr {1.0 - [dict get $sha gain_error_pct] / 100.0}] \
             sha_offset [expr {[dict get $sha offset_mv] * 1e-3}] \
+            sha_cubic  [dict get $tracking cubic] \
             noise      $noise]
+    set cubic_report {}
+    foreach amplifier {1 2} {
+        set fit [dict get $chain ra$amplifier]
+        lappend cubic_report \
+            [format "chain_cubic%d     = %.5f" $amplifier [dict get $fit cubic]] \
+            [format "chain_cubic_fit%d_pct = %.4f" $amplifier [expr {100.0 * [dict get $fit cubic_worst] / 0.4}]]
+    }
     return [dict create parameters $parameters \
-            report [concat [dict get $chain report] $noise_report] \
+            report [concat [dict get $chain report] $cubic_report $tracking_report $noise_report] \
             cpu_s [dict get $chain cpu_s]]
+}
+
+# The SHA holds twelve samples of a full-scale sine at the model's record
+# frequency. The fit's third-order term, in-phase and quadrature together,
+# becomes the model's sha_cubic.
+proc converter::sha_tracking {log} {
+    set names {sine_amp_v sine_freq_hz sine_phase}
+    for {set k 1} {$k <= 12} {incr k} {
+        lappend names ts$k vh$k
+    }
+    set figures [measure::figures $log $names]
+    set samples {}
+    for {set k 1} {$k <= 12} {incr k} {
+        lappend samples [list [dict get $figures ts$k] [dict get $figures vh$k]]
+    }
+    set fit [chain::tracking_fit $samples [dict get $figures sine_amp_v] \
+            [dict get $figures sine_freq_hz] [dict get $figures sine_phase]]
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
+        error "no analysis time in the SHA sine log"
+    }
+    set report [list \
+        [format "sha_sine_mhz      = %.4f" [expr {[dict get $figures sine_freq_hz] / 1e6}]] \
+        [format "sha_gain_sine     = %.5f" [dict get $fit gain]] \
+        [format "sha_delay_ps      = %.1f" [expr {[dict get $fit delay_s] * 1e12}]] \
+        [format "sha_cubic         = %.5f" [dict get $fit cubic]] \
+        [format "sha_cubic_inphase = %.5f" [dict get $fit cubic_inphase]] \
+        [format "sha_hd3_db        = %.1f" [expr {20 * log10(max(1e-12,
+                abs([dict get $fit cubic]) * [dict get $figures sine_amp_v] ** 2 / 4))}]] \
+        [format "sha_fit_uv        = %.1f" [expr {[dict get $fit worst] * 1e6}]] \
+        [format "sha_sine_cpu_s    = %.1f" $cpu]]
+    return [list $fit $report]
 }
 
 # The model draws one noise figure at every sampling instant, so it takes

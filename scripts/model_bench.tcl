@@ -10,6 +10,7 @@ source [file join $root scripts measure.tcl]
 source [file join $root scripts chain.tcl]
 source [file join $root scripts spice.tcl]
 source [file join $root scripts converter.tcl]
+source [file join $root scripts mismatch.tcl]
 
 proc fail {message} {
     puts stderr "model_bench: $message"
@@ -43,6 +44,18 @@ if {[catch {converter::start_bench $root $mode} bench]} {
     fail $bench
 }
 dict with bench {}
+
+# ----------------------------------------------------------------------------
+# Mismatch at 3 sigma, worst sign
+# ----------------------------------------------------------------------------
+
+if {[catch {mismatch::read_table [file join $root model mismatch.txt]} table]} {
+    fail $table
+}
+lassign [mismatch::apply $parameters $table] parameters shifts
+dict for {name value} $shifts {
+    puts [format "%-26s = %.4f" mismatch_$name $value]
+}
 
 # ----------------------------------------------------------------------------
 # Model and engine: calibrate, ramp and sine with the converged q, then the

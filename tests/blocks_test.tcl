@@ -49,13 +49,41 @@ fails_with replace_twice   {*does not hold*} {converter::replace_once "q=0 q=0" 
 check replace_noise_deck {[string first ".param quarter=1" [converter::replace_once \
         [spice::bench_body [file join $root bench noise.sp]] ".param quarter=0" ".param quarter=1" noise]] > 0}
 
+# Slow mode of the SHA sine deck: quarter bias and the 100 ns clock
+set sine [spice::bench_body [file join $root bench sha_sine.sp]]
+set sine [converter::replace_once $sine ".param quarter=0" ".param quarter=1" sha_sine]
+set sine [converter::replace_once $sine ".param per=25n" ".param per=100n" sha_sine]
+check sine_slow_deck {[string first ".param quarter=1" $sine] > 0 && [string first ".param per=100n" $sine] > 0}
+
+# SHA tracking from the sine deck's figures: held = v - 0.02 v^3
+proc sine_log {cubic {drop ""}} {
+    set pi [expr {acos(-1)}]
+    set text "sine_amp_v = 0.38\nsine_freq_hz = 2.9e6\nsine_phase = -2.0\n"
+    for {set k 1} {$k <= 12} {incr k} {
+        set time [expr {12.5e-9 + ($k + 0.5) * 25e-9}]
+        set in [expr {0.38 * sin(2 * $pi * 2.9e6 * $time - 2.0)}]
+        if {"ts$k" ne $drop} {
+            append text "ts$k = $time\n"
+        }
+        append text "vh$k = [expr {$in + $cubic * $in ** 3}]\n"
+    }
+    return "${text}Total analysis time (seconds) = 49.9\n"
+}
+lassign [converter::sha_tracking [sine_log -0.02]] fit report
+check sine_cubic   {abs([dict get $fit cubic] + 0.02) < 1e-6}
+check sine_report  {[lsearch -glob $report "sha_sine_cpu_s*49.9"] >= 0 && [lsearch -glob $report "sha_cubic *-0.02000"] >= 0}
+fails_with sine_missing {no figure 'ts7'*} {converter::sha_tracking [sine_log 0.0 ts7]}
+fails_with sine_no_time {no analysis time*} {
+    converter::sha_tracking [string map {"Total analysis" "Total"} [sine_log 0.0]]
+}
+
 # Store: a kept file is read back, a garbled one stops the bench
 set scratch [file join $root build tests blocks]
 file delete -force $scratch
 file mkdir [file join $scratch build blocks]
 file copy [file join $root scripts] [file join $root spice] [file join $root rtl] $scratch
 file mkdir [file join $scratch bench]
-foreach deck {strongarm.sp sha.sp noise.sp} {
+foreach deck {strongarm.sp sha.sp sha_sine.sp noise.sp} {
     file copy [file join $root bench $deck] [file join $scratch bench]
 }
 set store [file join $scratch build blocks [converter::digest $scratch $header \

@@ -47,6 +47,61 @@ check worst_orders   {abs($worst_early - $worst_late) < 1e-9}
 check worst_reversed {abs($worst_late - $worst_reversed) < 1e-12}
 check worst_not_sum  {[dict get [chain::fit [bump $pairs 1 0.001]] worst] < 0.001}
 
+# Third-order term: a compressive and an expansive amplifier, so a swapped
+# sign shows, and the straight line alone leaves a residual
+proc cubic_pairs {g r offset cubic inputs} {
+    set pairs {}
+    foreach input $inputs {
+        set d [expr {$input > 0 ? 1 : -1}]
+        lappend pairs [list $input [expr {$g * ($input + $cubic * $input ** 3) - $d * $r * 0.4 + $offset}] $d]
+    }
+    return $pairs
+}
+set fit [chain::fit [cubic_pairs 1.84 0.92 0.0007 -0.05 $inputs]]
+check cubic_value    {abs([dict get $fit cubic] + 0.05) < 1e-9}
+check cubic_gain     {abs([dict get $fit cubic_g] - 1.84) < 1e-9 && abs([dict get $fit cubic_r] - 0.92) < 1e-9}
+check cubic_offset   {abs([dict get $fit cubic_offset] - 0.0007) < 1e-9}
+check cubic_exact    {[dict get $fit cubic_worst] < 1e-12 && [dict get $fit worst] > 1e-4}
+set fit [chain::fit [cubic_pairs 1.84 0.92 0.0 0.02 $inputs]]
+check cubic_expand   {abs([dict get $fit cubic] - 0.02) < 1e-9}
+check cubic_line_g   {[dict get $fit g] > 1.84}
+set fit [chain::fit [line_pairs 1.83 0.91 0.0012 $inputs]]
+check cubic_none     {abs([dict get $fit cubic]) < 1e-9 && abs([dict get $fit cubic_g] - 1.83) < 1e-9}
+fails fit_three_levels {chain::fit [line_pairs 1.8 0.9 0 {-0.2 -0.2 0.1 0.1 0.3}]}
+
+# SHA tracking: held = 0.998 v(t - 0.4 ns) - 0.01 v^3 + 1 mV on eight samples
+# of a 2.9 MHz sine of 0.38 V, two cycles of 25 ns apart
+proc tracking_samples {gain delay cubic quadrature offset} {
+    set pi [expr {acos(-1)}]
+    set samples {}
+    for {set k 1} {$k <= 8} {incr k} {
+        set time [expr {2 * $k * 25e-9 + 3e-9}]
+        set angle [expr {2 * $pi * 2.9e6 * ($time - $delay) + 0.3}]
+        set in [expr {0.38 * sin($angle)}]
+        set quad [expr {0.38 * cos($angle)}]
+        lappend samples [list $time [expr {$gain * ($in + $cubic * $in ** 3 + $quadrature * $quad ** 3) + $offset}]]
+    }
+    return $samples
+}
+set fit [chain::tracking_fit [tracking_samples 0.998 0.4e-9 -0.01 0.0 0.001] 0.38 2.9e6 0.3]
+check track_gain     {abs([dict get $fit gain] - 0.998) < 1e-6}
+check track_delay    {abs([dict get $fit delay_s] - 0.4e-9) < 5e-12}
+check track_cubic    {abs([dict get $fit cubic] + 0.01) < 1e-5}
+check track_offset   {abs([dict get $fit offset] - 0.001) < 1e-9}
+check track_exact    {[dict get $fit worst] < 1e-9 && [dict get $fit count] == 8}
+set fit [chain::tracking_fit [tracking_samples 0.998 0.0 0.02 0.0 0.0] 0.38 2.9e6 0.3]
+check track_expand   {abs([dict get $fit cubic] - 0.02) < 1e-5}
+set fit [chain::tracking_fit [tracking_samples 0.998 -0.7e-9 0.0 0.0 0.0] 0.38 2.9e6 0.3]
+check track_lead     {abs([dict get $fit delay_s] + 0.7e-9) < 1e-15 && abs([dict get $fit cubic]) < 1e-9}
+set fit [chain::tracking_fit [tracking_samples 1.0 0.0 0.004 -0.003 0.0] 0.38 2.9e6 0.3]
+check track_quadrature {abs([dict get $fit cubic] - 0.005) < 1e-6 && abs([dict get $fit cubic_quadrature] + 0.003) < 1e-6}
+set fit [chain::tracking_fit [tracking_samples 1.0 0.0 -0.003 0.004 0.0] 0.38 2.9e6 0.3]
+check track_sign     {abs([dict get $fit cubic] + 0.005) < 1e-6}
+fails track_few      {chain::tracking_fit [lrange [tracking_samples 1.0 0 0 0 0] 0 4] 0.38 2.9e6}
+fails track_garbled  {chain::tracking_fit [lreplace [tracking_samples 1.0 0 0 0 0] 2 2 {3e-9 x}] 0.38 2.9e6}
+fails track_phases   {chain::tracking_fit {{0 0.1} {0 0.1} {0 0.1} {1e-6 0.2} {1e-6 0.2} {2e-6 0.1}} 0.38 1e6}
+fails track_amplitude {chain::tracking_fit [tracking_samples 1.0 0 0 0 0] 0 2.9e6}
+
 fails fit_one_sign {chain::fit [line_pairs 1.8 0.9 0 {0.1 0.2 0.3 0.35}]}
 fails fit_few      {chain::fit [line_pairs 1.8 0.9 0 {-0.1 0.2 0.3}]}
 fails fit_levels   {chain::fit {{0.1 0.2 1} {0.1 0.2 1} {-0.1 0.1 -1} {-0.1 0.1 -1}}}
