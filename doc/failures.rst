@@ -405,3 +405,21 @@ fixed seeds at tt_1p20V_27C, schematic, each as 3 sigma about the mean.
    every corner (at most 97.74 %), because the redundancy covers the
    larger threshold. With mismatch the bench's 1 mV and 10 uV decisions
    can go either way, so the study leaves their timing measures out.
+
+9. Model
+--------
+
+9.1 SHA sine deck of 255 CPU seconds
+   The first SHA sine deck kept bench/sha.sp as it stands, with RA1 as the
+   load and the driver cell, and held a sample every second cycle. Eight
+   samples took 255 s of ngspice CPU time at tt against about 60 s. The
+   driver cell alone took about 58 s of an 89 s run. The SHA now tracks in
+   every P1 and holds in every P2, its controls follow the phases through
+   ideal buffers, and twelve samples take 50 s.
+
+9.2 SHA sine samples read one hold late
+   The held values were first read at the first fall of P2E after the
+   start of the sampling cycle, which comes just before that cycle, so
+   each read the previous sample. The fit gave a delay of one clock period
+   (25.2 ns) and a residual of 373 uV. The reads now start 0.6 periods
+   later, and the residual is 31 uV.

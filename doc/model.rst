@@ -26,25 +26,40 @@ mode.
      - Source
    * - g1, g2
      - Effective gain of RA1 and RA2
-     - Straight-line fit of the residue chain on transistors
+     - Fit of the residue chain on transistors with a third-order term
+       (section 7)
    * - r1, r2
      - Reference gain of RA1 and RA2
      - Same fit
    * - off1, off2
      - Output offset of RA1 and RA2
      - Same fit
+   * - cubic1, cubic2
+     - Third-order term of RA1 and RA2, relative (1/V\ :sup:`2`)
+     - Same fit
    * - vos1, vos2
-     - Comparator threshold (both take the one figure)
+     - Threshold of COMP1 on RA2's residue and of COMP2, inputs at VCMI
      - StrongARM bench, offset_lo_mv
+   * - vos1_fresh
+     - Threshold of COMP1 on the SHA or calibration input, at 0.61 V
+     - StrongARM bench, offset_hi_mv
+   * - comp_noise
+     - Comparator noise at every decision (input-referred rms)
+     - Estimate of 0.5 mV (section 6)
    * - sha_gain, sha_offset
      - SHA gain and offset
      - SHA bench, gain_error_pct and offset_mv
+   * - sha_cubic
+     - Third-order term of the SHA at the record frequency, relative
+     - SHA sine deck bench/sha_sine.sp (section 8)
    * - noise
      - Noise added at every sampling instant (differential rms)
      - Noise deck bench/noise.sp, the worst sampling instant (section 6)
-   * - cubic1, cubic2
-     - Third-order term
-     - Not taken, left at zero (section 7)
+
+The model benches then move the splits and thresholds to their 3 sigma
+worst from the mismatch table (section 9). The dc benches take the
+parameters without that shift, because their model codes are compared with
+the transistors, which have no mismatch.
 
 2. Records
 ----------
@@ -378,16 +393,158 @@ rms.
 
 With 440 uV at every instant the model at the ss fast-mode gains of
 section 4 gives 46.9 dB SNDR and 0.51 LSB DNL, against 48.5 dB and 0.44 LSB
-without noise (scripts/model_run.tcl, same seed). The comparators' noise is
-not in the model: a StrongARM's noise is a property of its regeneration,
-which ``.noise`` does not reach, and the redundancy of the decisions
-absorbs a threshold error of several millivolts.
+without noise (scripts/model_run.tcl, same seed).
 
-7. What the model leaves out
-----------------------------
+The comparator noise is an estimate, not a simulation. A StrongARM's noise
+is set in its regeneration, which ``.noise`` does not reach, and the kit's
+noise models do not repeat in a transient run. The estimate takes the
+integration phase, in which the input pair's current noise is integrated
+onto the AP and AN nodes until they fall by a threshold voltage, which
+gives a variance of 2 gamma kT Vov / (C Vt). With gamma = 1, an overdrive
+Vov of 0.2 V, Vt of 0.4 V and about 40 fF on each of AP and AN (the drains
+of the 24 um input devices and the sources of the 6 um latch devices) this
+is 0.32 mV rms at 27 C. The model takes 0.5 mV rms at every decision and
+every corner to cover the latch phase. The redundancy of the decisions
+absorbs a threshold error of several millivolts, so the figure matters
+little.
 
-The benches leave the model's third-order terms at zero, and the model
-has no SHA tracking distortion and no comparator noise. The comparator threshold is the
-nominal StrongARM bench's for both comparators, and every parameter comes
-from runs without mismatch. The signoff/pending row model_full lists what
-is still to be added.
+7. Third-order terms of the amplifiers
+--------------------------------------
+
+``chain::fit`` fits the pairs of each amplifier twice: with the straight
+line, whose g, r, offset and worst residual the residue chain prints
+(chain_g1, chain_fit1_pct and so on), and with the model's own transfer
+g (v + c v\ :sup:`3`) - d r Vr + offset. The model takes g, r, offset and
+c of the second fit, because a cubic term beside the straight line's g
+would count the compression twice. The block report adds chain_cubic1,
+chain_cubic2 and the worst residual of the cubic fit (chain_cubic_fit1_pct,
+chain_cubic_fit2_pct, in % of the 0.4 V range).
+
+8. SHA tracking distortion
+--------------------------
+
+bench/sha_sine.sp runs the SHA alone on a sine of 0.38 V differential
+amplitude at the record frequency (2.899 MHz in fast mode, 0.725 MHz in
+slow mode at quarter bias). The SHA tracks in every P1 and holds in every
+P2, and twelve samples at 26 degree steps cover 287 degrees of the sine.
+The switch controls follow the phase generator's outputs through ideal
+buffers, because the driver cell's standard cells took two thirds of the
+run time (Design failures, section 9.1). ``chain::tracking_fit`` fits
+each held value against the input at its sampling instant (the fall of
+H_ZERO) with in-phase and quadrature terms of first and third order. The
+quadrature terms take up the tracking delay. The model has only an
+in-phase cubic, so sha_cubic carries the magnitude of both third-order
+terms, with the sign of the in-phase one, and is applied to the held input
+as sha_gain (v + sha_cubic v\ :sup:`3`) + sha_offset. The block report prints
+the fitted term (sha_cubic_fit), its in-phase part, the delay, HD3 at the deck's amplitude
+(sha_hd3_db), the worst fit residual (sha_fit_uv) and the deck's ngspice
+CPU time (sha_sine_cpu_s).
+
+9. Mismatch
+-----------
+
+model/mismatch.txt holds the mean and 3 sigma of the gain split, the
+reference-gain split and the comparator threshold at VCMI and at 0.61 V.
+``make mismatch-table`` writes it with scripts/mismatch_table.tcl from the
+spec/values.csv files that ``make mismatch-blocks`` leaves. The committed
+table was written by the same script from the bounds of the
+``make mismatch-blocks`` run recorded in commit 2994700 (10 fixed seeds at
+tt_1p20V_27C, schematic), as its source line says, and is to be
+regenerated from the next such run.
+
+The model benches add 3 sigma to the corner's own figures from runs
+without mismatch, as follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Figure
+     - Shift
+     - Sign
+   * - Gain split (g1 - g2)/g
+     - -0.245 %
+     - Negative, the worse sign for INL in the gain sweep (section 5)
+   * - Reference-gain split of r/g
+     - -0.275 %
+     - Negative, as above
+   * - vos1 and vos2, at VCMI
+     - +6.15 mV
+     - Side of the mean, where the bound is furthest from zero
+   * - vos1_fresh, at 0.61 V
+     - +11.15 mV
+     - As above
+
+Each split is shared evenly between RA1 and RA2, and r moves with g so
+that a gain split leaves r/g alone. Both thresholds of COMP1 and that of
+COMP2 take the full shift, which is more than independent comparators
+give at once. The bench prints each shift as mismatch_NAME.
+
+The model_fast run of section 11 gave -0.00072 /V\ :sup:`2` (HD3 of
+-91.7 dBc at 0.38 V, a delay of 181 ps) with a worst residual of 31 uV,
+which is the size of the third-order term itself, so the SHA's tracking
+distortion at tt is below what the deck resolves. The deck took 50 s of
+ngspice analysis time alone (``signoff sim bench/blocks.toml sha_sine
+--corner tt_1p20V_27C``) and 81 s beside the other block decks.
+
+10. What the model leaves out
+-----------------------------
+
+The parameters come from the schematics at tt for mismatch and at the
+bench's corner for everything else. The SHA's third-order term is a
+static cubic on the held input, so its quadrature part appears in phase,
+and the comparator noise is the estimate of section 6.
+
+11. Results with every term
+---------------------------
+
+One run of ``signoff sim signoff/amendgain_adc.toml model_fast --corner
+tt_1p20V_27C`` on a loaded 8-core machine gave the figures below, from the
+model with parameters from the schematics' block benches and the mismatch
+table. The other corners and model_slow were not run with these terms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Limit
+     - model_fast, tt
+   * - chain_cubic1, chain_cubic2 (1/V\ :sup:`2`)
+     -
+     - 0.00835, 0.00789
+   * - Fit residual RA1, RA2, line / cubic (% of range)
+     -
+     - 0.055, 0.086 / 0.036, 0.039
+   * - sha_cubic (1/V\ :sup:`2`)
+     -
+     - -0.00072
+   * - vos1 and vos2 / vos1_fresh, before the mismatch shift
+     -
+     - 0.20 mV / 0.002 mV
+   * - inl_lsb
+     - 0.75 LSB
+     - 0.697
+   * - dnl_lsb
+     - 0.75 LSB
+     - 0.606
+   * - sndr_db
+     - 44 dB
+     - 46.70
+   * - sfdr_db
+     - 60 dB (stretch)
+     - 63.86
+   * - g_error_pct
+     - 0.1 % (stretch)
+     - 0.014
+   * - inl_uncal_lsb, q at 16/30
+     - printed only
+     - 2.089
+   * - Residue chain / whole bench (wall)
+     -
+     - 957 s / 1083 s
+
+Against the CI run of the README (INL 0.401, DNL 0.511, SNDR 46.84 dB,
+SFDR 66.84 dB at tt), most of the rise in INL and DNL comes from the
+mismatch shift. A model-only run with the same shifts, estimated
+thresholds and no amplifier cubic term gave INL 0.614 and DNL 0.609 LSB.

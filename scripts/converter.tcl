@@ -207,7 +207,7 @@ proc converter::sha_tracking {log} {
         [format "sha_sine_mhz      = %.4f" [expr {[dict get $figures sine_freq_hz] / 1e6}]] \
         [format "sha_gain_sine     = %.5f" [dict get $fit gain]] \
         [format "sha_delay_ps      = %.1f" [expr {[dict get $fit delay_s] * 1e12}]] \
-        [format "sha_cubic         = %.5f" [dict get $fit cubic]] \
+        [format "sha_cubic_fit     = %.5f" [dict get $fit cubic]] \
         [format "sha_cubic_inphase = %.5f" [dict get $fit cubic_inphase]] \
         [format "sha_hd3_db        = %.1f" [expr {20 * log10(max(1e-12,
                 abs([dict get $fit cubic]) * [dict get $figures sine_amp_v] ** 2 / 4))}]] \

@@ -71,7 +71,7 @@ proc sine_log {cubic {drop ""}} {
 }
 lassign [converter::sha_tracking [sine_log -0.02]] fit report
 check sine_cubic   {abs([dict get $fit cubic] + 0.02) < 1e-6}
-check sine_report  {[lsearch -glob $report "sha_sine_cpu_s*49.9"] >= 0 && [lsearch -glob $report "sha_cubic *-0.02000"] >= 0}
+check sine_report  {[lsearch -glob $report "sha_sine_cpu_s*49.9"] >= 0 && [lsearch -glob $report "sha_cubic_fit *-0.02000"] >= 0}
 fails_with sine_missing {no figure 'ts7'*} {converter::sha_tracking [sine_log 0.0 ts7]}
 fails_with sine_no_time {no analysis time*} {
     converter::sha_tracking [string map {"Total analysis" "Total"} [sine_log 0.0]]

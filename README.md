@@ -197,6 +197,7 @@ flow works in `build/engine_flow`. The following targets run outside CI.
 | `make setting-study` | Compares the simulator settings against a converged reference (`bench/studies.toml`) |
 | `make resamp` | Prints the residue chain's figures in both modes at `CORNER` |
 | `make mismatch-blocks` | Runs the residue chain and the comparator bench over 10 fixed mismatch seeds at tt and prints 3 sigma of the splits and thresholds against the plan's budgets |
+| `make mismatch-table` | Writes the model's mismatch table `model/mismatch.txt` from the values that `make mismatch-blocks` leaves |
 | `make blocks` | Runs every block bench at `CORNER` (`bench/blocks.toml`) |
 | `make crossings` | Runs every block bench at the crossings of the specification's ranges (`doc/crossings.rst`) |
 | `make bridge-delay` | Runs dc_fast at `CORNER` with every engine output 1 ns late at its bridge, whose codes must equal those at no delay |
@@ -217,9 +218,18 @@ The model adds, at every sampling instant, the noise of the worst instant
 from `bench/noise.sp`, which integrates ngspice's `.noise` of the residue
 amplifier and the SHA in each phase (an estimate for these clocked
 circuits, `doc/model.rst` section 6). That noise takes the fast-mode SNDR
-from about 48.5 dB to 45.7 to 47.8 dB. The model has no SHA tracking
-distortion, no comparator noise and no parameters from mismatch runs yet
-(`signoff/pending`, model_full). The uncalibrated INL, with q held at
+from about 48.5 dB to 45.7 to 47.8 dB. The model also takes each
+amplifier's third-order term from the residue chain fit, the SHA's
+tracking distortion from a sine deck (`bench/sha_sine.sp`), a threshold
+for each comparator at its own input common mode, an estimated comparator
+noise of 0.5 mV rms, and in the model benches the gain split, the
+reference-gain split and the thresholds moved to their 3 sigma worst
+(`model/mismatch.txt`, `doc/model.rst` sections 7 to 9). With all of
+these, one model_fast run at tt gave INL 0.697 LSB, DNL 0.606 LSB,
+SNDR 46.70 dB, SFDR 63.86 dB and g error 0.014 %, every row met
+(`doc/model.rst` section 11). The other corners and slow mode were not
+run with these terms, and `signoff/pending` (model_full) lists what is
+still open. The uncalibrated INL, with q held at
 Cf/Cs = 16/30, is 1.6 to 2.5 LSB, which the calibration takes to under
 0.52 LSB. `make gain-sweep` runs the model with g forced from 1.72 to
 1.86 and with the budgets' gain and reference-gain splits, outside CI, and
