@@ -255,71 +255,117 @@ module amendgain_engine (
 
     logic [15:0] weight [2:9];
     logic [3:0]  weight_index;
-    logic [15:0] weight_below;
+    logic [15:0] weight_below, product, last_product;
 
-    assign weight_below = (weight_index == 4'd2) ? q_active : weight[weight_index - 4'd1];
+    // last_product is the weight written on the edge before, weight[i - 1]
+    assign weight_below = (weight_index == 4'd2) ? q_active : last_product;
+    assign product      = scale(weight_below, q_active);
 
     always_ff @(posedge clk or negedge run)
         if (!run) begin
             weight_index <= 4'd2;
+            last_product <= reset_weight(9);
             for (int i = 2; i <= 9; i++) weight[i] <= reset_weight(i);
         end else begin
-            weight[weight_index] <= scale(weight_below, q_active);
-            weight_index         <= (weight_index == 4'd9) ? 4'd2 : weight_index + 4'd1;
+            for (int i = 2; i <= 9; i++)
+                if (weight_index == 4'(i)) weight[i] <= product;
+            last_product <= product;
+            weight_index <= (weight_index == 4'd9) ? 4'd2 : weight_index + 4'd1;
         end
 
     // ------------------------------------------------------------------------
     // Reconstruction
     // ------------------------------------------------------------------------
     // X = d0 + d1 q + d2 q^2 + ... + d9 q^9 with every d at +1 or -1, summed
-    // on the rising edge after d9 arrives. d9 is captured on the falling edge
-    // only half a cycle before, so X and its code are formed for both values
-    // of d9 from d0 to d8, and d9 merely picks one of them.
+    // in the register x_sum as the decisions arrive, two terms a cycle: d0 to
+    // d2 on the rising edge with conv_count 2, d3 and d4 on the next, d5 and
+    // d6 on the one after, each odd decision from its rising-edge copy. The
+    // rising edge with conv_count 0 adds d7 and d8, and d9, captured on the
+    // falling edge only half a cycle before, merely picks one of the two sums
+    // formed for both of its values. x_sum then holds the slot's sum for one
+    // cycle, and the code is taken on that edge from its low 20 bits, as X
+    // is a 20-bit word.
+    //
+    // A calibration slot with d0 = +1 only keeps its decisions. The
+    // following one with d0 = -1, which closes the pair, sums X+ - X- in 21
+    // bits instead: each term is (d+ - d-) q^i, zero where the two
+    // decisions agree and twice the weight where they differ.
 
-    localparam logic signed [XW-1:0] ONE = XW'(1) <<< XF;
+    localparam logic signed [XW:0] ONE = (XW+1)'(1) <<< XF;
 
     logic                 load_now;
-    logic [9:0]           word_now;
-    logic [15:0]          power [1:9];
-    logic signed [XW-1:0] term [0:8];
-    logic signed [XW-1:0] head_x, x_up, x_down, word_x;
-    logic [7:0]           code_up, code_down, word_code;
+    logic                 pair_slot, d0;
+    logic [9:1]           plus_word;
+    logic [15:0]          size_b, size_c;
+    logic                 plus_b, plus_c, kept_b, kept_c;
+    logic signed [XW:0]   x_sum, base, head_x, x_up, x_down, word_x;
+    logic [7:0]           word_code;
 
     assign load_now = (conv_count == 3'd0);
-    assign word_now = {decision_odd[4], decision_even[4], odd_rise[3], decision_even[3],
-                       odd_rise[2], decision_even[2], odd_rise[1], decision_even[1],
-                       odd_rise[0], last_cal ? last_plus : decision_even[0]};
+    assign d0       = tag_cal ? tag_plus : decision_even[0];
 
-    assign power[1] = q_active;
-    for (genvar i = 2; i <= 9; i++) begin : powers
-        assign power[i] = weight[i];
-    end
+    // The operands of each edge by the cycle it ends. On the edge with
+    // conv_count 1 x_sum keeps its value and pair_slot takes the new slot's.
+    assign size_b = (conv_count == 3'd2) ? q_active
+                  : (conv_count == 3'd3) ? weight[3]
+                  : (conv_count == 3'd4) ? weight[5] : weight[7];
+    assign size_c = (conv_count == 3'd2) ? weight[2]
+                  : (conv_count == 3'd3) ? weight[4]
+                  : (conv_count == 3'd4) ? weight[6] : weight[8];
+    assign plus_b = (conv_count == 3'd2) ? odd_rise[0]
+                  : (conv_count == 3'd3) ? odd_rise[1]
+                  : (conv_count == 3'd4) ? odd_rise[2] : odd_rise[3];
+    assign plus_c = (conv_count == 3'd2) ? decision_even[1]
+                  : (conv_count == 3'd3) ? decision_even[2]
+                  : (conv_count == 3'd4) ? decision_even[3] : decision_even[4];
+    assign kept_b = (conv_count == 3'd2) ? plus_word[1]
+                  : (conv_count == 3'd3) ? plus_word[3]
+                  : (conv_count == 3'd4) ? plus_word[5] : plus_word[7];
+    assign kept_c = (conv_count == 3'd2) ? plus_word[2]
+                  : (conv_count == 3'd3) ? plus_word[4]
+                  : (conv_count == 3'd4) ? plus_word[6] : plus_word[8];
 
-    assign term[0] = word_now[0] ? ONE : -ONE;
-    for (genvar i = 1; i <= 8; i++) begin : terms
-        logic signed [XW-1:0] size;
-        assign size    = {{(XW-16){1'b0}}, power[i]};
-        assign term[i] = word_now[i] ? size : -size;
-    end
-
-    assign head_x = term[0] + term[1] + term[2] + term[3] + term[4]
-                  + term[5] + term[6] + term[7] + term[8];
-    assign x_up   = head_x + {{(XW-16){1'b0}}, power[9]};
-    assign x_down = head_x - {{(XW-16){1'b0}}, power[9]};
-
-    function automatic logic [7:0] to_code(input logic signed [XW-1:0] x);
-        logic signed [XW+8:0] scaled;
-        scaled = ((XW+9)'(x) <<< 6) + ((XW+9)'(128) <<< XF) + ((XW+9)'(1) <<< (XF - 1));
-        scaled = scaled >>> XF;
-        if (scaled < 0)        to_code = 8'd0;
-        else if (scaled > 255) to_code = 8'd255;
-        else                   to_code = scaled[7:0];
+    // d q^i, or (d+ - d-) q^i in a slot that closes a pair
+    function automatic logic signed [XW:0] term(input logic pair, input logic kept, input logic plus,
+                                                input logic [15:0] size);
+        logic signed [XW:0] value;
+        value = $signed({{(XW-15){1'b0}}, size});
+        if (!pair)             term = plus ? value : -value;
+        else if (kept == plus) term = '0;
+        else                   term = kept ? value <<< 1 : -(value <<< 1);
     endfunction
 
-    assign code_up   = to_code(x_up);
-    assign code_down = to_code(x_down);
-    assign word_x    = word_now[9] ? x_up : x_down;
-    assign word_code = word_now[9] ? code_up : code_down;
+    assign base   = (conv_count != 3'd2) ? x_sum : pair_slot ? ONE <<< 1 : d0 ? ONE : -ONE;
+    assign head_x = base + term(pair_slot, kept_b, plus_b, size_b) + term(pair_slot, kept_c, plus_c, size_c);
+    assign x_up   = head_x + term(pair_slot, plus_word[9], 1'b1, weight[9]);
+    assign x_down = head_x + term(pair_slot, plus_word[9], 1'b0, weight[9]);
+    assign word_x = decision_odd[4] ? x_up : x_down;
+
+    always_ff @(posedge clk or negedge run)
+        if (!run) begin
+            x_sum     <= '0;
+            pair_slot <= 1'b0;
+            plus_word <= '0;
+        end else begin
+            if (load_now)                x_sum <= word_x;
+            else if (conv_count != 3'd1) x_sum <= head_x;
+            if (conv_count == 3'd1) pair_slot <= tag_cal && !tag_plus;
+            if (load_now && last_cal && last_plus)
+                plus_word <= {decision_odd[4], decision_even[4], odd_rise[3], decision_even[3], odd_rise[2],
+                              decision_even[2], odd_rise[1], decision_even[1], odd_rise[0]};
+        end
+
+    // code = X / 2^10 + 128, rounded half up and clamped to 0 to 255: X from
+    // bit 9 up, plus 1 to round and 256 for the offset, then halved
+    function automatic logic [7:0] to_code(input logic signed [XW-1:0] x);
+        logic signed [XW-9:0] scaled;
+        scaled = (XW-8)'($signed(x[XW-1:9])) + (XW-8)'(257);
+        if (scaled[XW-9])                to_code = 8'd0;
+        else if (scaled[XW-10:9] != '0)  to_code = 8'd255;
+        else                             to_code = scaled[8:1];
+    endfunction
+
+    assign word_code = to_code(word_x[XW-1:0]);
 
     // ------------------------------------------------------------------------
     // Calibration
@@ -339,15 +385,18 @@ module amendgain_engine (
         else if (count < GEAR_END) q_step = (XW+7)'(diff) <<< 2;
         else                       q_step = (XW+7)'(diff);
         q_sum = $signed({2'b00, q}) + (QF+2)'(q_step);
-        if (q_sum < 0)                                  lms = '0;
-        else if (q_sum > $signed({2'b00, {QF{1'b1}}}))  lms = '1;
-        else                                            lms = q_sum[QF-1:0];
+        if (q_sum[QF+1])    lms = '0;     // below zero
+        else if (q_sum[QF]) lms = '1;     // 1 or more
+        else                lms = q_sum[QF-1:0];
     endfunction
 
-    logic                 cal_ready, cal_valid, cal_plus;
-    logic signed [XW-1:0] cal_x, x_plus;
-    logic                 plus_valid;
-    logic                 update;
+    logic               cal_ready, cal_valid, cal_plus;
+    logic               plus_valid;
+    logic               update;
+    logic signed [XW:0] pair_diff;
+
+    // x_sum holds X+ - X- for the cycle after the slot that closes the pair
+    assign pair_diff = x_sum;
 
     assign update = cal_ready && !cal_plus && cal_valid && plus_valid && !hold && !load_sync;
 
@@ -356,8 +405,6 @@ module amendgain_engine (
             cal_ready  <= 1'b0;
             cal_valid  <= 1'b0;
             cal_plus   <= 1'b0;
-            cal_x      <= '0;
-            x_plus     <= '0;
             plus_valid <= 1'b0;
             q_acc[0]   <= Q_ACC_RST;
             q_acc[1]   <= Q_ACC_RST;
@@ -368,13 +415,11 @@ module amendgain_engine (
             if (load_now && last_cal) begin
                 cal_valid <= last_valid;
                 cal_plus  <= last_plus;
-                cal_x     <= word_x;
             end
 
             if (hold) begin
                 plus_valid <= 1'b0;
             end else if (cal_ready) begin
-                x_plus     <= cal_x;
                 plus_valid <= cal_plus && cal_valid;
             end
 
@@ -384,8 +429,7 @@ module amendgain_engine (
                 q_acc[mode] <= {g_in, {(QF-16){1'b0}}};
                 pairs[mode] <= GEAR_END;
             end else if (update) begin
-                q_acc[mode] <= lms(q_acc[mode], $signed({x_plus[XW-1], x_plus}) - $signed({cal_x[XW-1], cal_x}),
-                                   pairs[mode]);
+                q_acc[mode] <= lms(q_acc[mode], pair_diff, pairs[mode]);
                 if (pairs[mode] != GEAR_END) pairs[mode] <= pairs[mode] + 11'd1;
             end
         end
