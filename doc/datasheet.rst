@@ -560,11 +560,11 @@ at a 25 ns clock.
    * - engine_setup_slow / engine_hold_slow
      - at least 0 ns
      - routed engine, extracted
-     - 8.62 ns / 0.568 ns
+     - 5.69 ns / 0.587 ns
    * - engine_setup_fast / engine_hold_fast
      - at least 0 ns
      - routed engine, extracted
-     - 9.12 ns / 0.079 ns
+     - 9.10 ns / 0.091 ns
 
 The drawn residue amplifier has a sign-off configuration of its own. With
 its three leaves extracted, ra_loop gives 88.5, 88.7 and 88.3 deg at full
@@ -723,7 +723,7 @@ The macro as a whole is not drawn yet. ra_core, the SHA, the comparators,
 the bias, the phase generator, the drivers and the floorplan have no
 layout, so the area of the macro is not known. The engine
 alone, routed by the stock OpenROAD flow in ``make engine-flow``, has
-6,204 cells with 75,100 um² of cell area on a core of 186,600 um², far over
+5,334 cells with 68,100 um² of cell area on a core of 165,400 um², far over
 the aim of about 2,500 cells (section 8, engine_cells).
 
 7. Curves
@@ -849,8 +849,8 @@ figure of each.
        beside it
    * - engine_cells
      - missed
-     - The engine synthesises to 5,714 cells (6,204 routed) against about
-       2,500, and its flow takes about 41 CPU minutes on one thread
+     - The engine synthesises to 4,780 cells (5,334 routed) against about
+       2,500, and its flow takes about 32 CPU minutes on one thread
    * - mismatch_budgets
      - missed
      - Over 10 fixed seeds at tt (schematic), 3 sigma of the reference-gain

@@ -346,17 +346,34 @@ signoff/resamp.toml``.
    which is a separate make target, so the first measurement found no
    constraints. The flow script now asks make for both.
 
-6.3 Engine of 5,714 cells against the 2,500 aim (open)
+6.3 Engine of 4,780 cells against the 2,500 aim (open)
    Keeping the weights q^i in registers removed the Horner multipliers,
-   but the engine still synthesises to 5,714 cells (6,204 after placement
-   buffers and hold repair) and its flow takes about 40 CPU minutes.
-   A plain Yosys synthesis with parts removed puts about 1,400 cells in
-   the 16 by 16 bit weight multiplier, 600 in the nine-term sum of the
-   reconstruction and 670 in the LMS update, beside 332 registers. Only a
-   multiplier that takes several cycles a weight reaches the aim. It would
-   slow how fast the weights follow a preset or a mode change, so the
-   first codes after G_LOAD would have to be shown again on the engine
-   tests and the whole-converter benches. Not changed in this version.
+   but the engine synthesised to 5,714 cells (6,204 after placement
+   buffers and hold repair) and its flow took about 41 CPU minutes. A
+   plain Yosys synthesis with parts removed put about 1,400 cells in the
+   16 by 16 bit weight multiplier, 600 in the nine-term sum of the
+   reconstruction and 670 in the LMS update, beside 332 registers. The
+   engine now sums the decisions as they arrive, two terms a cycle, and
+   sums X+ - X- of a pair directly in the slot that closes it, which
+   leaves 4,780 cells (5,334 routed) and a flow of 32 CPU minutes. The
+   multiplier stays: a slower one misses the first codes after G_LOAD
+   (6.4).
+
+6.4 Serial weight multiplier missed the first code after G_LOAD
+   A 16 by 3 bit multiplier that forms a weight in six cycles brought the
+   engine to 3,684 cells (4,335 routed). Only the slot that closes a pair
+   needs the weights of one q, 59 cycles after q moves, and the weights
+   were ready after 50, so q followed the same values as before on every
+   cycle of the convergence runs. But in the latency test the first
+   checked sample is summed 14 cycles after G_LOAD sets q, while weight[9]
+   took the new q only after 50: it summed with old and new weights mixed
+   and gave code 4 for code 3's centre, and engine_bench failed
+   dvalid_code. A 16 by 6 bit multiplier of three cycles a weight fails the
+   same way, since weight[9] would follow after 25 cycles. The eight
+   weights form a chain of products, so they follow a preset within about
+   14 cycles only with about one product a cycle. The variant's flow still
+   took 34 CPU minutes, 27 of them in the detailed router, so fewer cells
+   alone do not make the flow short.
 
 7. Crossings of the ranges
 --------------------------

@@ -238,9 +238,14 @@ module amendgain_engine (
     // Weights
     // ------------------------------------------------------------------------
     // weight[i] holds q^i for i = 2 to 9, and q itself serves as q^1. One
-    // multiplier refreshes them in rising order, one a cycle, so a new q
-    // reaches every weight within 8 cycles. q moves at most once every 60
-    // cycles, so the lag is never seen by a calibration pair.
+    // multiplier refreshes them in rising order, one a cycle, and each
+    // weight is formed from the one below, so a new q has reached every
+    // weight within 15 cycles. q moves at most once every 60 cycles, one
+    // cycle after the slot that closes a pair is summed, and only the next
+    // such slot, 59 cycles later, needs the weights of one q, so the lag is
+    // never seen by a calibration pair. A sample summed in those 15 cycles
+    // may take old and new weights mixed. The weights follow G_LOAD just as
+    // fast, which the first codes after a preset need.
 
     function automatic logic [15:0] scale(input logic [15:0] weight, input logic [15:0] factor);
         logic [31:0] product;

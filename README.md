@@ -129,18 +129,33 @@ The following table gives the results.
 
 | Row | Limit | Result | CPU / wall time |
 |---|---|---|---|
-| engine_bench failures (35 checks) | 0 | 0 | 37 s / 50 s |
-| engine_reset unknown_outputs (31 bits) | 0 | 0 | 3 s / 4 s |
-| engine_route route_violations | 0 | 0 | 41 min / 42 min (one thread) |
-| engine_setup_slow | at least 0 ns | 8.62 ns | |
-| engine_hold_slow | at least 0 ns | 0.568 ns | |
-| engine_setup_fast | at least 0 ns | 9.12 ns | |
-| engine_hold_fast | at least 0 ns | 0.079 ns | |
+| engine_bench failures (35 checks) | 0 | 0 | 51 s / 52 s |
+| engine_reset unknown_outputs (31 bits) | 0 | 0 | 1 s / 1 s |
+| engine_route route_violations | 0 | 0 | 32 min / 33 min (one thread) |
+| engine_setup_slow | at least 0 ns | 5.69 ns | |
+| engine_hold_slow | at least 0 ns | 0.587 ns | |
+| engine_setup_fast | at least 0 ns | 9.10 ns | |
+| engine_hold_fast | at least 0 ns | 0.091 ns | |
 
-The routed engine has 6,204 cells (5,714 after synthesis) with
-75,100 um2 of cell area on a core of 186,600 um2, far over the aim of
-about 2,500 cells (`signoff/pending`, engine_cells). The detailed router
-takes 33 of the flow's 41 minutes. The planted fault engine_lms_sign
+The engine sums each slot's decisions as they arrive, two terms a cycle
+into one register, and the slot that closes a calibration pair sums
+X+ - X- directly from the kept decisions of the first, so one three-term
+adder and the two d9 candidates replace the nine-term tree, and the
+stored X+ and the pair subtraction are gone. One 16 by 16 bit multiplier
+still refreshes the weights, one a cycle. On the same inputs as the
+engine of the last version, q follows the same values on every cycle of
+the convergence runs, and the codes differ only for a few samples summed
+while the weights follow a move of q, where both engines mix old and new
+weights. After G_LOAD or a q written by the bench the first pair now
+takes weights of one q only, so q there differs in its last bits.
+`tclsh scripts/model_run.tcl -mode fast` prints the same figures with
+both engines.
+
+The routed engine has 5,334 cells (4,780 after synthesis) with
+68,100 um2 of cell area on a core of 165,400 um2, still far over the aim
+of about 2,500 cells (`signoff/pending`, engine_cells). The detailed
+router takes 24 of the flow's 32 minutes, and a variant of 3,684 cells
+still took 34 (doc/failures.rst, 6.4). The planted fault engine_lms_sign
 reverses the sign of the LMS update. In a patched copy engine_bench fails
 4 checks (q runs away from 1/g), and the clean bench passes.
 
