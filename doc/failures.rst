@@ -254,6 +254,14 @@ from schematic simulations with ``signoff sim`` at the corner named.
    both modes, and the residue row is met in all 30 samples: at most
    97.41 % at tt, 97.04 % at ss and 97.74 % at ff. Second attempt.
 
+3.18 Gear at reltol 4e-3 stopped in the block decks
+   The setting study put Gear at reltol 4e-3 within the 0.2 mV budget
+   (0.196 mV at tt, 0.057 mV at ss) for a third to a half less CPU time.
+   With it in the configuration, the dc and model benches stopped with
+   "timestep too small" in the StrongARM deck (tt, slow mode), the SHA
+   deck (ss) and the residue chain's supply ramp (ss, slow mode). Gear at
+   reltol 1e-3 stays, which runs through every deck.
+
 4. Model
 --------
 

@@ -28,10 +28,11 @@ over g^k, summed). The reference is Gear at reltol 5e-5, which counts as
 converged where Gear at 1e-4 agrees with it within 0.1 mV. A candidate is
 within budget where it stays within 0.2 mV of the reference.
 
-The table below gives one run of the study on the redesigned circuit
-(schematic), by ``signoff sim bench/studies.toml setting_study`` at each
-corner, with ngspice's CPU seconds on an 8-core machine that was also
-running other simulations. Each run holds 20 steps in three slots.
+The first table below gives the latest run of the study (schematic), by
+``signoff sim bench/studies.toml setting_study`` at each corner, with
+ngspice's CPU seconds on the 8-core machine while other simulations and an
+OpenROAD flow shared it. Each run holds 20 steps in three slots. Gear at
+2e-3 and 4e-3 are the candidates looser than the setting in use.
 
 .. list-table::
    :header-rows: 1
@@ -44,19 +45,69 @@ running other simulations. Each run holds 20 steps in three slots.
      - ss first residue (mV)
      - ss input-referred (mV)
    * - gear 5e-5 (reference)
-     - 1342
+     - 2375
      - 0
      - 0
-     - 2208
+     - 2593
      - 0
      - 0
    * - gear 1e-4
-     - 1133
+     - 2013
      - 0.008
      - 0.016
-     - 1892
+     - 2013
      - 0.013
      - 0.032
+   * - gear 1e-3
+     - 1047
+     - 0.025
+     - 0.029
+     - 961
+     - 0.035
+     - 0.064
+   * - gear 2e-3
+     - 946
+     - 0.044
+     - 0.051
+     - 834
+     - 0.050
+     - 0.050
+   * - gear 4e-3
+     - 689
+     - 0.072
+     - 0.196
+     - 518
+     - 0.057
+     - 0.057
+
+The two tightest runs agree within 0.016 mV at tt and 0.032 mV at ss, so
+the reference is converged. Gear at 1e-3 stays within 0.029 mV at tt and
+0.064 mV at ss. Gear at 2e-3 stays within 0.051 mV for 10 to 13 % less CPU
+time. Gear at 4e-3 takes a third to a half less, but it reaches 0.196 mV at
+tt, at the edge of the budget, and it does not hold in the other decks of
+the converter. With it in the configuration, ``signoff sim`` of the dc and
+model benches at the three corners stopped with "timestep too small" in the
+StrongARM deck at tt in slow mode (node clka), in the SHA deck at ss (node
+vcm) and in the residue chain during the supply ramp at ss in slow mode,
+where Gear at 1e-3 runs through. Gear at 1e-3 therefore stays, and the
+gain of 2e-3 is too small to be worth a setting that was not run through
+every deck.
+
+An earlier run of the study, on the same circuit before the engine and the
+model were last changed, also took Gear at 3e-4 and trapezoidal
+integration. The second table gives those rows, against the reference of
+that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - tt CPU s
+     - tt first residue (mV)
+     - tt input-referred (mV)
+     - ss CPU s
+     - ss first residue (mV)
+     - ss input-referred (mV)
    * - gear 3e-4
      - 847
      - 0.014
@@ -64,13 +115,6 @@ running other simulations. Each run holds 20 steps in three slots.
      - 1043
      - 0.025
      - 0.058
-   * - gear 1e-3
-     - 581
-     - 0.025
-     - 0.029
-     - 815
-     - 0.035
-     - 0.064
    * - trap 1e-3
      - 424
      - 0.057
@@ -86,12 +130,8 @@ running other simulations. Each run holds 20 steps in three slots.
      - 0.081
      - 0.252
 
-The two tightest runs agree within 0.016 mV at tt and 0.032 mV at ss, so
-the reference is converged. Gear at reltol 1e-3 stays within 0.029 mV at
-tt and 0.064 mV at ss. Trapezoidal integration at reltol 1e-3 stays within
-budget at tt (0.155 mV) and exceeds it at ss (0.232 mV), and at 3e-3 it
-exceeds it at both corners. Gear at reltol 1e-3 is therefore the cheapest
-setting within 0.2 mV at both corners, and it stays in use.
+Trapezoidal integration at reltol 1e-3 exceeds the budget at ss (0.232 mV),
+and at 3e-3 it exceeds it at both corners.
 
 3. First-cut comparison
 -----------------------
