@@ -385,6 +385,20 @@ signoff/resamp.toml``.
    took 34 CPU minutes, 27 of them in the detailed router, so fewer cells
    alone do not make the flow short.
 
+6.5 Platform tracks made pin access slower
+   The flow took 32 CPU minutes, 24 of them in the detailed router and
+   3.5 in the global router, and each of the three pin-access steps took
+   about 3 minutes. A run with the platform's own tracks and global
+   routing file was stopped after 7 minutes in the first pin access, for
+   the same 72 cell patterns, because the platform's Metal1 and Metal2
+   pitches (0.48 and 0.42) do not follow the rows and sites. The flow
+   keeps its tracks, and detailed placement now leaves one free site
+   beside every cell, at a place density of 0.40 instead of 0.55. Pin
+   access then takes about 35 s, and the flow 22 CPU minutes with no
+   route violations. The first pass of the detailed router still leaves
+   about 1,200 violations (Metal2 spacing and shorts) and takes about
+   5 minutes.
+
 7. Crossings of the ranges
 --------------------------
 
