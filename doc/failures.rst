@@ -392,12 +392,13 @@ signoff/resamp.toml``.
    routing file was stopped after 7 minutes in the first pin access, for
    the same 72 cell patterns, because the platform's Metal1 and Metal2
    pitches (0.48 and 0.42) do not follow the rows and sites. The flow
-   keeps its tracks, and detailed placement now leaves one free site
-   beside every cell, at a place density of 0.40 instead of 0.55. Pin
-   access then takes about 35 s, and the flow 22 CPU minutes with no
-   route violations. The first pass of the detailed router still leaves
-   about 1,200 violations (Metal2 spacing and shorts) and takes about
-   5 minutes.
+   keeps its tracks, and cells are now padded by one site in global and
+   two in detailed placement, at a place density of 0.40 instead of 0.55.
+   Pin access then takes about 35 s, and the flow 19 CPU minutes with no
+   route violations. One site of padding in detailed placement alone gave
+   22 minutes. The first pass of the detailed router still leaves about
+   1,100 violations (Metal2 spacing and shorts) and takes about
+   4.5 minutes.
 
 7. Crossings of the ranges
 --------------------------

@@ -36,9 +36,9 @@ proc engine_flow::write_file {path text} {
 # ----------------------------------------------------------------------------
 # The platform's tracks miss the cells' grid, so Metal1 to Metal5 get
 # pitches of 0.48 in x and 0.42 in y. The stock flow repairs one corner
-# unless CORNERS names both. Detailed placement keeps one free site beside
-# every cell, because pin access of long abutted rows took about 3 minutes
-# at each of its three calls.
+# unless CORNERS names both. Cells are padded by one site in global and
+# two in detailed placement, because pin access of long abutted rows took
+# about 3 minutes at each of its three calls.
 
 proc engine_flow::config_text {folder cores} {
     variable root
@@ -53,8 +53,9 @@ proc engine_flow::config_text {folder cores} {
         "export ABC_AREA            = 1" \
         "export CORE_UTILIZATION    = 35" \
         "export PLACE_DENSITY       = 0.40" \
+        "export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1" \
         "export CORNERS             = slow fast" \
-        "export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1" \
+        "export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2" \
         "export HOLD_SLACK_MARGIN   = 0.1" \
         "export SETUP_SLACK_MARGIN  = 0.1" \
         "export CTS_CLUSTER_SIZE    = 8" \

@@ -133,11 +133,11 @@ table gives the results.
 |---|---|---|---|
 | engine_bench failures (35 checks) | 0 | 0 | 51 s / 52 s |
 | engine_reset unknown_outputs (31 bits) | 0 | 0 | 1 s / 1 s |
-| engine_route route_violations | 0 | 0 | 22 min / 23 min (one thread) |
-| engine_setup_slow | at least 0 ns | 5.74 ns | |
-| engine_hold_slow | at least 0 ns | 0.553 ns | |
+| engine_route route_violations | 0 | 0 | 19 min / 20 min (one thread) |
+| engine_setup_slow | at least 0 ns | 5.51 ns | |
+| engine_hold_slow | at least 0 ns | 0.519 ns | |
 | engine_setup_fast | at least 0 ns | 9.13 ns | |
-| engine_hold_fast | at least 0 ns | 0.072 ns | |
+| engine_hold_fast | at least 0 ns | 0.059 ns | |
 
 The engine sums each slot's decisions as they arrive, two terms a cycle
 into one register, and the slot that closes a calibration pair sums
@@ -153,12 +153,12 @@ takes weights of one q only, so q there differs in its last bits.
 `tclsh scripts/model_run.tcl -mode fast` prints the same figures with
 both engines.
 
-The routed engine has 5,352 cells (4,780 after synthesis) with
-68,500 um2 of cell area on a core of 165,400 um2, still far over the aim
+The routed engine has 5,347 cells (4,780 after synthesis) with
+68,400 um2 of cell area on a core of 165,400 um2, still far over the aim
 of about 2,500 cells (`signoff/pending`, engine_cells). The detailed
-router takes 16 of the flow's 22 minutes and the global router 1.4. Both
-spent about 3 minutes on each pin access until detailed placement left
-one free site beside every cell. A variant of 3,684 cells took 34 minutes
+router takes 13 of the flow's 19 minutes and the global router 1.2. Both
+spent about 3 minutes on each pin access until placement padded every
+cell by one site in global and two in detailed placement. A variant of 3,684 cells took 34 minutes
 before that change (doc/failures.rst, 6.4). The planted fault engine_lms_sign
 reverses the sign of the LMS update. In a patched copy engine_bench fails
 4 checks (q runs away from 1/g), and the clean bench passes.
