@@ -473,3 +473,14 @@ fixed seeds at tt_1p20V_27C, schematic, each as 3 sigma about the mean.
    each read the previous sample. The fit gave a delay of one clock period
    (25.2 ns) and a residual of 373 uV. The reads now start 0.6 periods
    later, and the residual is 31 uV.
+
+9.3 Calibrated INL of 0.759 LSB at ss with the 3 sigma splits (open)
+   Once the model took the gain split (-0.245 %), the reference-gain split
+   (-0.275 %) and the comparator thresholds at their 3 sigma worst, with
+   each amplifier's cubic term, ``signoff sim`` of model_fast gave a
+   calibrated INL of 0.759 LSB at ss_1p08V_m40C against 0.75 (0.697 at
+   tt_1p20V_27C, 0.567 at ff_1p32V_85C), where the model without mismatch
+   gave 0.46 LSB. The one q of the calibration cannot absorb a split
+   between the two amplifiers' reference steps. The fix is a smaller
+   reference-gain split (larger or better matched Cr units), which is not
+   made yet.
