@@ -11,6 +11,7 @@ CORNER    ?= tt_1p20V_27C
 
 STUDIES   := bench/studies.toml
 BLOCKS    := bench/blocks.toml
+MODEL_LOG ?= build/signoff/amendgain_adc/spec/model_fast/tt_1p20V_27C/command.log
 BENCHES   := ota_dc ota_step strongarm switches sha resamp phasegen ra_loop sha_loop startup noise
 CROSSINGS := ss_1p08V_m40C ff_1p08V_85C tt_wcs_1p20V_27C tt_bcs_1p20V_27C
 
@@ -129,10 +130,11 @@ bridge-delay: all
 gain-sweep: all
 	tclsh scripts/gain_sweep.tcl
 
-# The model's curves in the datasheet, drawn by gnuplot. The PNGs in doc/
+# The model's curves in the datasheet, drawn by gnuplot from the block
+# parameters in MODEL_LOG, the log of model_fast at tt. The PNGs in doc/
 # are committed with this rule.
 datasheet-plots:
-	tclsh scripts/datasheet_plots.tcl
+	tclsh scripts/datasheet_plots.tcl $(MODEL_LOG)
 
 # Every block bench at CORNER, and at the crossings of the specification's
 # ranges. A bench that misses a row or fails is named at the end, after

@@ -4,10 +4,13 @@
 # The PNGs in doc/ that this script writes (inl_dnl.png, spectrum.png,
 # g_estimate.png) are generated files, committed so that the datasheet shows
 # them. Run `make datasheet-plots` again after any change to the model, the
-# engine or the parameters below, and commit the new PNGs.
+# engine or the block parameters, and commit the new PNGs.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts linearity.tcl]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts mismatch.tcl]
+source [file join $root scripts model_parameters.tcl]
 
 proc fail {message} {
     puts stderr "datasheet_plots: $message"
@@ -17,25 +20,21 @@ proc fail {message} {
 # ----------------------------------------------------------------------------
 # Block parameters, fast mode, tt_1p20V_27C
 # ----------------------------------------------------------------------------
-# From `signoff sim signoff/amendgain_adc.toml model_fast --corner
-# tt_1p20V_27C` on the schematics, at the full precision that the bench keeps
-# in build/blocks. The noise is the worst sampling instant of the noise deck
-# at full bias (`signoff sim bench/blocks.toml noise --corner tt_1p20V_27C`),
-# as converter::held_noise combines it. The third-order terms stay at zero,
-# as in the bench.
-
-set parameters {
-    g1          1.8412833609305173
-    g2          1.8411449745592625
-    r1          0.9247228481114633
-    r2          0.9249360891359828
-    off1        5.1626473635452076e-5
-    off2        2.3619329648598866e-5
-    vos1        2.01102e-4
-    vos2        2.01102e-4
-    sha_gain    0.99804124
-    sha_offset  4.04757e-5
-    noise       4.39496e-4
+# The block parameters come from the log of a model_fast run at
+# tt_1p20V_27C, and the mismatch table shifts them as the model bench does.
+if {[llength $argv] != 1} {
+    fail "usage: tclsh scripts/datasheet_plots.tcl MODEL_FAST_LOG"
+}
+set log [lindex $argv 0]
+if {[catch {
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set parameters [measure::figures $text $model_run::parameters]
+    lassign [mismatch::apply $parameters \
+            [mismatch::read_table [file join $root model mismatch.txt]]] parameters
+} message]} {
+    fail "$log: $message"
 }
 
 # ----------------------------------------------------------------------------

@@ -3,14 +3,11 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] linearity.tcl]
+source [file join [file dirname [file normalize [info script]]] model_parameters.tcl]
 
 namespace eval model_run {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable build build/model
-
-    # model parameters passed per mode, with their plusarg names
-    variable parameters {g1 g2 r1 r2 cubic1 cubic2 vos1 vos2 vos1_fresh comp_noise off1 off2
-            sha_gain sha_offset sha_cubic noise}
 
     variable default_codes {16 48 80 112 143 175 207 239}
 }
