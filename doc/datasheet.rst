@@ -276,8 +276,8 @@ and stretch rows.
      - bcs
 
 Unless a row says otherwise, its figures come from one ``.ci/run`` on a
-fresh clone of commit 306509a, whose circuits and benches this version
-keeps, as recorded in the README, section 2. Each figure is marked by its
+fresh clone of commit 302b09a, whose circuits, benches and model this
+version keeps, as recorded in the README, section 2. Each figure is marked by its
 source, as the following table defines.
 
 .. list-table::
@@ -301,14 +301,17 @@ The model adds noise at every sampling instant, the worst instant's figure
 from ngspice's ``.noise`` of the residue amplifier and the SHA in each
 phase at the bench's corner and mode (bench/noise.sp). This is an estimate
 for clocked circuits from their small-signal noise, not a transient noise
-simulation. The model has no SHA tracking distortion, no comparator noise
-and no mismatch (section 8, model_full).
+simulation. The model also takes each amplifier's cubic term, the SHA's
+tracking distortion, a threshold for each comparator and an estimated
+comparator noise, and the model benches move the splits and thresholds to
+their 3 sigma worst from a table copied from an earlier mismatch run
+(section 4.5, section 8, model_full).
 
 4.2 Fast mode
 ~~~~~~~~~~~~~
 
 The rows of fast mode (40 MHz, full bias) are given in the following table,
-every figure from the ``.ci/run`` of commit 306509a. The row dc_fast_typical
+every figure from the ``.ci/run`` of commit 302b09a. The row dc_fast_typical
 is dc_fast at tt alone, and the power rows are in section 5.
 
 .. list-table::
@@ -326,7 +329,7 @@ is dc_fast at tt alone, and the power rows are in section 5.
      - at most 1.5 LSB
      - schematic
      - 1 LSB
-     - 0 LSB
+     - 1 LSB
      - 1 LSB
      - met
    * - agree_fast, model against transistors on the 8 codes
@@ -339,44 +342,44 @@ is dc_fast at tt alone, and the power rows are in section 5.
    * - inl_fast, calibrated INL
      - at most 0.75 LSB
      - model
-     - 0.401 LSB
-     - 0.464 LSB
-     - 0.361 LSB
-     - met
+     - 0.697 LSB
+     - 0.759 LSB
+     - 0.567 LSB
+     - missed at ss
    * - dnl_fast, calibrated DNL
      - at most 0.75 LSB
      - model
-     - 0.511 LSB
-     - 0.493 LSB
-     - 0.478 LSB
+     - 0.606 LSB
+     - 0.582 LSB
+     - 0.654 LSB
      - met
    * - sndr_fast, 2.899 MHz sine, with noise
      - at least 44 dB
      - model
-     - 46.84 dB
-     - 47.78 dB
-     - 45.71 dB
+     - 46.70 dB
+     - 47.15 dB
+     - 45.23 dB
      - met
    * - sfdr_fast, 2.899 MHz sine (stretch)
      - at least 60 dB
      - model
-     - 66.84 dB
-     - 64.65 dB
-     - 64.06 dB
-     - met
+     - 63.86 dB
+     - 60.74 dB
+     - 59.28 dB
+     - missed at ff
    * - g_settling_fast, g after 10,000 samples from its final value (stretch)
      - at most 0.1 %
      - model
+     - 0.014 %
      - 0.011 %
-     - 0.020 %
      - 0.020 %
      - met
    * - inl_uncal_fast, q held at 16/30
      - printed only
      - model
-     - 2.01 LSB
-     - 2.11 LSB
-     - 2.46 LSB
+     - 2.09 LSB
+     - 2.19 LSB
+     - 2.48 LSB
      - printed
    * - pm_ra_dm_full, RA differential loop
      - at least 60 deg
@@ -424,9 +427,9 @@ is dc_fast at tt alone, and the power rows are in section 5.
 
 The 8 DC inputs are the centres of codes 16, 48, 80, 112, 143, 175, 207
 and 239, reconstructed with the g to which the engine converges on the model
-at the same corner. At tt they gave codes 16, 49, 81, 112, 143, 175, 207
-and 238, at ss the ideal codes, and at ff 17, 49, 81, 112, 143, 174, 206
-and 238. The common-mode loops never reach unity gain (peak -10 to -29 dB),
+at the same corner. At tt they gave codes 17, 49, 81, 112, 143, 175, 207
+and 238, at ss 17, 48, 80, 112, 143, 175, 207 and 239, and at ff 17, 49,
+81, 112, 143, 174, 206 and 238. Slow mode gives the same codes. The common-mode loops never reach unity gain (peak -10 to -29 dB),
 because the pair's own common-mode feedback through the capacitors holds
 the outputs, and the decks print 180 degrees where no crossing exists.
 
@@ -434,7 +437,7 @@ the outputs, and the decks print 180 degrees where no crossing exists.
 ~~~~~~~~~~~~~
 
 The rows of slow mode (10 MHz, quarter bias) are given in the following
-table, every figure from the ``.ci/run`` of commit 306509a. The customer
+table, every figure from the ``.ci/run`` of commit 302b09a. The customer
 specification states no SNDR or SFDR row for slow mode, and none is recorded
 for this version.
 
@@ -453,36 +456,36 @@ for this version.
      - at most 1.5 LSB
      - schematic
      - 1 LSB
-     - 0 LSB
+     - 1 LSB
      - 1 LSB
      - met
    * - agree_slow, model against transistors on the 8 codes
      - at most 1 LSB
      - model and schematic
      - 0 LSB
-     - 0 LSB
+     - 1 LSB
      - 0 LSB
      - met
    * - inl_slow, calibrated INL
      - at most 0.75 LSB
      - model
-     - 0.404 LSB
-     - 0.358 LSB
-     - 0.515 LSB
+     - 0.454 LSB
+     - 0.517 LSB
+     - 0.517 LSB
      - met
    * - dnl_slow, calibrated DNL
      - at most 0.75 LSB
      - model
-     - 0.482 LSB
-     - 0.520 LSB
-     - 0.531 LSB
+     - 0.458 LSB
+     - 0.629 LSB
+     - 0.486 LSB
      - met
    * - inl_uncal_slow, q held at 16/30
      - printed only
      - model
-     - 1.85 LSB
-     - 1.64 LSB
-     - 2.32 LSB
+     - 1.95 LSB
+     - 1.77 LSB
+     - 2.40 LSB
      - printed
    * - pm_ra_dm_quarter, RA differential loop
      - at least 60 deg
@@ -526,10 +529,13 @@ for this version.
 The residue range under mismatch and the engine's rows are given in the
 following table. The residue peak is RA1's first residue in a calibration
 slot with d0 forced against the largest clipped dither, the worst of 10
-fixed-seed mismatch samples, from the ``.ci/run`` of commit 306509a. The
+fixed-seed mismatch samples, from the ``.ci/run`` of commit 302b09a, whose
+residue bench runs the analog core alone with the engine's controls
+replayed for the slots that set the peaks. The
 engine rows do not depend on a SPICE corner. They come from one run each of
 ``make engine`` and ``make engine-flow`` on the version recorded in the
-README, section 3. The flow times the routed engine at the kit's slow
+README, section 3, and the ``.ci/run`` of commit 302b09a gave the same
+figures. The flow times the routed engine at the kit's slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate,
 at a 25 ns clock.
 
@@ -544,7 +550,7 @@ at a 25 ns clock.
    * - residue_peak, share of the next stage's range
      - at most 98 %
      - schematic
-     - 97.41 % (tt), 97.04 % (ss), 97.74 % (ff)
+     - 97.39 % (tt), 97.02 % (ss), 97.75 % (ff)
    * - engine_bench, failed checks of 35
      - 0
      - engine RTL and model, Icarus
@@ -560,11 +566,11 @@ at a 25 ns clock.
    * - engine_setup_slow / engine_hold_slow
      - at least 0 ns
      - routed engine, extracted
-     - 5.69 ns / 0.587 ns
+     - 5.51 ns / 0.519 ns
    * - engine_setup_fast / engine_hold_fast
      - at least 0 ns
      - routed engine, extracted
-     - 9.10 ns / 0.091 ns
+     - 9.13 ns / 0.059 ns
 
 The drawn residue amplifier has a sign-off configuration of its own. With
 its three leaves extracted, ra_loop gives 88.5, 88.7 and 88.3 deg at full
@@ -576,51 +582,67 @@ common-mode loop gain stays under unity, counted as 180 deg (extracted,
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The block parameters that the model takes in fast mode at tt_1p20V_27C are
-given in the following table. They were printed by one run of
-``signoff sim signoff/amendgain_adc.toml model_fast --corner tt_1p20V_27C``
-on this version, from the schematics' residue chain, StrongARM bench and SHA
-bench. That run came before the model took its noise from the noise deck,
-so its noise and third-order terms are zero. The curves in section 7 use
-these parameters with the noise of the noise deck at tt added.
+given in the following table, as printed by the model_fast bench of the
+``.ci/run`` of commit 302b09a, from the schematics' residue chain,
+StrongARM bench, SHA benches and noise deck. The model bench then moves the
+gains, reference gains and thresholds to their 3 sigma worst from
+model/mismatch.txt (last column). The curves in section 7 use these
+parameters with those shifts.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 38 18 22
+   :widths: 20 34 20 26
 
    * - Plusarg
      - Meaning
      - Value
-     - Source
+     - Source, mismatch shift
    * - g1, g2
-     - Effective gain of RA1 and RA2
-     - 1.84128, 1.84114
-     - Residue chain fit
+     - Effective gain of RA1 and RA2, cubic fit
+     - 1.83935, 1.83902
+     - Residue chain, gain split -0.245 %
    * - r1, r2
-     - Reference gain of RA1 and RA2 (r/g = 0.50222, 0.50237)
-     - 0.924723, 0.924936
-     - Residue chain fit
+     - Reference gain of RA1 and RA2
+     - 0.924364, 0.924363
+     - Residue chain, reference-gain split -0.275 %
+   * - cubic1, cubic2
+     - Third-order term of RA1 and RA2
+     - 0.00835, 0.00789 /V\ :sup:`2`
+     - Residue chain
    * - off1, off2
      - Output offset of RA1 and RA2
-     - 51.6 µV, 23.6 µV
-     - Residue chain fit
+     - 16.7 µV, 39.5 µV
+     - Residue chain
    * - vos1, vos2
-     - Comparator threshold, one figure for both
+     - Comparator threshold at VCMI
      - 0.201 mV
-     - StrongARM bench
+     - StrongARM bench, +6.15 mV
+   * - vos1_fresh
+     - COMP1 threshold on a fresh input, at 0.61 V
+     - 0.002 mV
+     - StrongARM bench, +11.15 mV
+   * - comp_noise
+     - Comparator input noise
+     - 0.5 mV rms
+     - Estimate (doc/model.rst)
    * - sha_gain, sha_offset
      - SHA gain and offset
      - 0.998041, 40.5 µV
      - SHA bench
-   * - cubic1, cubic2, noise
-     - Third-order terms and input-referred noise
-     - 0 (noise 439.5 uV in section 7)
-     - Third-order terms not fed (section 8, model_full). Noise from
-       bench/noise.sp
+   * - sha_cubic
+     - SHA tracking distortion at 2.899 MHz
+     - -0.00072 /V\ :sup:`2`
+     - SHA sine deck (HD3 -91.7 dBc)
+   * - noise
+     - Noise of the worst sampling instant
+     - 439.5 µV rms
+     - bench/noise.sp
 
-Voltages are passed in volts (for example ``+off1_fast=5.16e-5``).
+Voltages are passed in volts (for example ``+off1_fast=1.67e-5``).
 
-The gains of both modes at every corner, from the same block runs of the
-``.ci/run`` of commit 306509a, are given in the following table.
+The gains of both modes at every corner, from the straight-line fit of the
+same block runs of the ``.ci/run`` of commit 302b09a, are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -644,7 +666,7 @@ The gains of both modes at every corner, from the same block runs of the
 
 The analog supply power (VDDA) while converting is given in the following
 table, from the whole converter on the schematics in the dc benches of the
-``.ci/run`` of commit 306509a. The customer specification sets its limits at
+``.ci/run`` of commit 302b09a. The customer specification sets its limits at
 tt_1p20V_27C only, where both are met. At ff_1p32V_85C fast mode draws
 4.03 mW, over the 4 mW that holds at typical.
 
@@ -735,17 +757,18 @@ The macro as a whole is not drawn yet. The SHA, the comparators,
 the bias, the phase generator, the drivers and the floorplan have no
 layout, so the area of the macro is not known. The engine
 alone, routed by the stock OpenROAD flow in ``make engine-flow``, has
-5,334 cells with 68,100 um² of cell area on a core of 165,400 um², far over
+5,347 cells with 68,400 um² of cell area on a core of 165,400 um², far over
 the aim of about 2,500 cells (section 8, engine_cells).
 
 7. Curves
 ---------
 
 The curves below are from the model in fast mode at tt_1p20V_27C, with the
-block parameters of section 4.5 and a noise of 439.5 uV rms at every
-sampling instant (the model, section 6), made by ``make datasheet-plots``
-(scripts/datasheet_plots.tcl, which also writes their data to
-build/datasheet). The PNGs are generated files, committed with that target.
+block parameters of section 4.5 as the model_fast bench of the ``.ci/run``
+of commit 302b09a printed them, the mismatch shifts of model/mismatch.txt
+and a noise of 439.5 uV rms at every sampling instant, made by ``make
+datasheet-plots`` with that bench's log (scripts/datasheet_plots.tcl,
+which also writes their data to build/datasheet). The PNGs are generated files, committed with that target.
 The run calibrates on 40,000 samples of a slow full-scale sine with dither
 seed 12345, then records a 65,536-sample ramp over -0.45 to +0.45 V (about
 230 hits a code) and a coherent sine of 1781 cycles in 4096 samples,
@@ -760,26 +783,29 @@ gave the figures in the following table.
      - make datasheet-plots
      - Row limit
    * - g after 40,000 samples
-     - 1.8409
+     - 1.8374
      -
    * - g after 10,000 samples from its final value
-     - 0.011 %
+     - 0.014 %
      - at most 0.1 %
    * - Calibrated INL
-     - 0.401 LSB
+     - 0.697 LSB
      - at most 0.75 LSB
    * - Calibrated DNL
-     - 0.511 LSB
+     - 0.606 LSB
      - at most 0.75 LSB
    * - SNDR, 2.899 MHz
-     - 46.84 dB
+     - 46.70 dB
      - at least 44 dB
    * - SFDR, 2.899 MHz
-     - 66.84 dB
+     - 63.81 dB
      - at least 60 dB
    * - INL with q held at 16/30
-     - 2.01 LSB
+     - 2.09 LSB
      - printed only
+
+The bench printed its parameters to six digits, so SFDR differs from the
+bench's 63.86 dB in the second decimal.
 
 The calibrated DNL and INL against code are shown below. INL is the error of
 each code's upper transition from the line through the first and last
@@ -817,6 +843,11 @@ figure of each.
    * - Item
      - State
      - Best figures
+   * - inl_fast
+     - missed
+     - 0.759 LSB at ss_1p08V_m40C against 0.75 LSB (0.697 at tt, 0.567 at
+       ff), once the model takes the 3 sigma splits and thresholds (model).
+       sfdr_fast, a stretch row, gives 59.28 dB at ff against 60 dB
    * - layout_ra1
      - partly built
      - ota, ra_caps, ra_switches and ra_core, which joins them, are drawn
@@ -825,15 +856,18 @@ figure of each.
        schematics
    * - model_full
      - partly built
-     - The model takes its noise from .noise of each phase, but it has no
-       SHA tracking distortion and no comparator noise, both comparators
-       take the one nominal StrongARM threshold, every parameter comes from
-       runs without mismatch, and the third-order terms are zero
+     - The model takes noise, cubic terms, SHA tracking distortion, a
+       threshold for each comparator and the 3 sigma splits and thresholds,
+       but the mismatch table is copied from the bounds of an earlier
+       mismatch run rather than generated from one, and the comparator
+       noise is a hand estimate of 0.5 mV rms
    * - fault_cr_branch
      - not built
-     - The planted circuit fault that moves a model figure (Cr branch sized
-       for g = 1.8). Its catch reruns a model row at every corner after the
-       spec stage, which the CI time cannot hold yet
+     - The planted circuit fault that moves a model figure (Cr of 14 units
+       for g = 1.8). By hand, the model with both reference gains scaled by
+       14/15 gives codes 3 to 7 LSB off. Its catch reruns the residue chain
+       at three corners after the spec stage, 25 to 30 minutes that the
+       120-minute CI limit cannot hold yet
    * - startup_time
      - missed
      - Start-up to 10 mV of VCMI takes 571 ns (full) and 802 ns (quarter)
@@ -857,13 +891,13 @@ figure of each.
        (schematic)
    * - ci_time
      - missed
-     - The ``.ci/run`` of commit 306509a took 106 minutes and 714 CPU
-       minutes on 8 cores against 200 CPU minutes, with the engine flow
-       beside it
+     - The ``.ci/run`` of commit 302b09a took 71 minutes and about 502 CPU
+       minutes on 8 cores against 200 CPU minutes. The six whole-converter
+       transients alone take about 200
    * - engine_cells
      - missed
-     - The engine synthesises to 4,780 cells (5,334 routed) against about
-       2,500, and its flow takes about 32 CPU minutes on one thread
+     - The engine synthesises to 4,780 cells (5,347 routed) against about
+       2,500, and its flow takes about 19 CPU minutes on one thread
    * - mismatch_budgets
      - missed
      - Over 10 fixed seeds at tt (schematic), 3 sigma of the reference-gain

@@ -259,7 +259,10 @@ version, as the README's results section describes.
        integration at 1e-3 within 0.155 mV at tt but 0.232 mV at ss, so
        Gear at 1e-3 is the cheapest setting within the 0.2 mV budget. On
        the first-cut schematic the references had disagreed by 0.37 and
-       2.2 mV.
+       2.2 mV. A later run took Gear at 2e-3 (0.051 mV, 10 to 13 % less
+       CPU) and 4e-3 (0.196 mV at tt), and with 4e-3 in the configuration
+       the block decks stopped with "timestep too small", so Gear at 1e-3
+       stays.
    * - R13
      - The converter started converting before its op-amps had started, and
        at ss the SHA held its first samples with its common mode at the
@@ -337,10 +340,11 @@ version, as the README's results section describes.
        bench ran the whole converter 30 times; sign-off took 54 minutes.
      - medium
      - Engine latency from 22 to 11 cycles, no lead sample, a residue bench
-       of 15 cycles after start-up, each bench's ngspice CPU seconds
-       printed by CI.
-     - A fast whole-converter transient took 1470 to 1600 s of ngspice CPU
-       time at Gear reltol 1e-3 on a loaded machine (missed, budget 600 s).
+       on the analog core alone of 7 cycles after start-up, each bench's
+       ngspice CPU seconds printed by CI.
+     - In the .ci/run of 302b09a a whole-converter transient took 1850 to
+       2160 s and a residue run 130 to 165 s of ngspice analysis on the
+       loaded machine (missed, budgets 600 s and 120 s).
    * - R20
      - SLOW_BIAS is low during reset even with SLOW high.
      - low
@@ -391,8 +395,12 @@ version, as the README's results section describes.
        bench shortened.
      - The dc and model benches of one mode share their block runs at each
        corner (build/blocks), and CI starts the engine flow beside the
-       tests. One .ci/run on a fresh clone of 306509a took 106 minutes and
-       714 CPU minutes, far over the 200-minute total (pending, ci_time).
+       tests. The residue bench runs the analog core alone with the
+       engine's controls replayed (150 to 160 s a run instead of 500 to
+       750 s), and the engine flow takes 19 instead of 41 CPU minutes. One
+       .ci/run on a fresh clone of 302b09a took 71 minutes and about 502
+       CPU minutes (306509a: 106 and 714), still far over the 200-minute
+       total (pending, ci_time).
    * - R27
      - sha_loop's operating point converged only through the transient
        fallback.

@@ -501,7 +501,7 @@ and the comparator noise is the estimate of section 6.
 One run of ``signoff sim signoff/amendgain_adc.toml model_fast --corner
 tt_1p20V_27C`` on a loaded 8-core machine gave the figures below, from the
 model with parameters from the schematics' block benches and the mismatch
-table. The other corners and model_slow were not run with these terms.
+table. The second table gives every corner and both modes.
 
 .. list-table::
    :header-rows: 1
@@ -548,3 +548,64 @@ Against the CI run of the README (INL 0.401, DNL 0.511, SNDR 46.84 dB,
 SFDR 66.84 dB at tt), most of the rise in INL and DNL comes from the
 mismatch shift. A model-only run with the same shifts, estimated
 thresholds and no amplifier cubic term gave INL 0.614 and DNL 0.609 LSB.
+
+The model rows of both benches at every corner, from the ``.ci/run`` of
+commit 302b09a on a fresh clone (schematic block benches, model with every
+term and the mismatch table), are given in the following table. inl_fast
+misses its limit at ss_1p08V_m40C and stands in signoff/pending, and
+sfdr_fast, a stretch row, misses 60 dB at ff_1p32V_85C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 20 20 20
+
+   * - Figure
+     - Limit
+     - tt_1p20V_27C
+     - ss_1p08V_m40C
+     - ff_1p32V_85C
+   * - inl_lsb, fast / slow
+     - 0.75 LSB
+     - 0.697 / 0.454
+     - 0.759 / 0.517
+     - 0.567 / 0.517
+   * - dnl_lsb, fast / slow
+     - 0.75 LSB
+     - 0.606 / 0.458
+     - 0.582 / 0.629
+     - 0.654 / 0.486
+   * - sndr_db, fast
+     - 44 dB
+     - 46.70
+     - 47.15
+     - 45.23
+   * - sfdr_db, fast
+     - 60 dB (stretch)
+     - 63.86
+     - 60.74
+     - 59.28
+   * - g_error_pct, fast
+     - 0.1 % (stretch)
+     - 0.014
+     - 0.011
+     - 0.020
+   * - inl_uncal_lsb, fast / slow
+     - printed only
+     - 2.09 / 1.95
+     - 2.19 / 1.77
+     - 2.48 / 2.40
+   * - chain_cubic1, chain_cubic2, fast (1/V\ :sup:`2`)
+     -
+     - 0.0084, 0.0079
+     - 0.0253, -0.0023
+     - 0.0015, 0.0075
+   * - Fit residual RA1, RA2, line / cubic, fast (% of range)
+     -
+     - 0.055, 0.086 / 0.036, 0.039
+     - 0.179, 0.046 / 0.136, 0.044
+     - 0.131, 0.061 / 0.127, 0.059
+   * - sha_hd3_db, fast / slow
+     -
+     - -91.7 / -107.0
+     - -103.2 / -107.8
+     - -98.0 / -106.7

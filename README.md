@@ -28,33 +28,32 @@ peak.
 ## 2. Results
 
 The converter's rows below come from one `.ci/run` on a fresh clone of
-commit 306509a with an empty HOME, whose circuits and converter benches
-this version keeps, on the 8-core machine, which also ran a simulator
-setting study in that run's first 40 minutes. Every figure is from the
-schematics, and the linearity rows from the model with parameters from the
-schematics' block benches, noise included. The engine rows are in section
-3, and the drawn residue amplifier's in section 7. `signoff run
-signoff/amendgain_adc.toml` ended SIGNOFF PASS, every row of the
-converter's configuration is met, and `signoff/pending` lists what is not
-built yet.
+commit 302b09a with an empty HOME, whose circuits, benches and model this
+version keeps, on the 8-core machine. Every figure is from the schematics,
+and the linearity rows from the model with parameters from the schematics'
+block benches, with noise, cubic terms and the 3 sigma splits (section 6).
+The engine rows are in section 3, and the drawn residue amplifier's in
+section 7. `signoff run signoff/amendgain_adc.toml` ended SIGNOFF OPEN:
+every row is met except inl_fast at ss_1p08V_m40C, which stands in
+`signoff/pending` with what is not built yet.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C |
 |---|---|---|---|---|
-| dc_fast error_lsb (8 DC inputs, fast) | at most 1.5 LSB | 1 | 0 | 1 |
-| dc_slow error_lsb (8 DC inputs, slow) | at most 1.5 LSB | 1 | 0 | 1 |
+| dc_fast error_lsb (8 DC inputs, fast) | at most 1.5 LSB | 1 | 1 | 1 |
+| dc_slow error_lsb (8 DC inputs, slow) | at most 1.5 LSB | 1 | 1 | 1 |
 | agree_fast, model against transistors | at most 1 LSB | 1 | 1 | 0 |
-| agree_slow, model against transistors | at most 1 LSB | 0 | 0 | 0 |
+| agree_slow, model against transistors | at most 1 LSB | 0 | 1 | 0 |
 | power_fast, analog (judged at tt) | at most 4 mW | 3.16 mW | 2.32 mW | 4.03 mW |
 | power_slow, analog (judged at tt) | at most 1.5 mW | 0.96 mW | 0.70 mW | 1.25 mW |
-| residue_peak, worst of 10 mismatch samples | at most 98 % | 97.41 | 97.04 | 97.74 |
-| inl_fast, calibrated (model) | at most 0.75 LSB | 0.401 | 0.464 | 0.361 |
-| dnl_fast, calibrated (model) | at most 0.75 LSB | 0.511 | 0.493 | 0.478 |
-| inl_slow, calibrated (model) | at most 0.75 LSB | 0.404 | 0.358 | 0.515 |
-| dnl_slow, calibrated (model) | at most 0.75 LSB | 0.482 | 0.520 | 0.531 |
-| sndr_fast, 2.899 MHz (model) | at least 44 dB | 46.84 | 47.78 | 45.71 |
-| sfdr_fast, stretch (model) | at least 60 dB | 66.84 | 64.65 | 64.06 |
-| g_settling_fast, stretch (model) | at most 0.1 % | 0.011 | 0.020 | 0.020 |
-| inl_uncal fast / slow, q at 16/30 (model) | printed only | 2.01 / 1.85 | 2.11 / 1.64 | 2.46 / 2.32 |
+| residue_peak, worst of 10 mismatch samples | at most 98 % | 97.39 | 97.02 | 97.75 |
+| inl_fast, calibrated (model) | at most 0.75 LSB | 0.697 | 0.759 (missed) | 0.567 |
+| dnl_fast, calibrated (model) | at most 0.75 LSB | 0.606 | 0.582 | 0.654 |
+| inl_slow, calibrated (model) | at most 0.75 LSB | 0.454 | 0.517 | 0.517 |
+| dnl_slow, calibrated (model) | at most 0.75 LSB | 0.458 | 0.629 | 0.486 |
+| sndr_fast, 2.899 MHz (model) | at least 44 dB | 46.70 | 47.15 | 45.23 |
+| sfdr_fast, stretch (model) | at least 60 dB | 63.86 | 60.74 | 59.28 (missed) |
+| g_settling_fast, stretch (model) | at most 0.1 % | 0.014 | 0.011 | 0.020 |
+| inl_uncal fast / slow, q at 16/30 (model) | printed only | 2.09 / 1.95 | 2.19 / 1.77 | 2.48 / 2.40 |
 | model noise fast / slow, worst sampling instant (uV rms) | printed only | 439.5 / 440.1 | 311.6 / 328.8 | 602.2 / 612.7 |
 | pm_ra_dm full / quarter | at least 60 deg | 92.9 / 86.9 | 94.2 / 91.8 | 94.4 / 87.4 |
 | pm_ra_cm full / quarter | at least 60 deg | 180 / 180 | 180 / 180 | 180 / 180 |
@@ -88,17 +87,27 @@ on transistors (section 4).
 | Reference-gain split, no mismatch (%) | -0.031 / -0.017 | -0.068 / -0.044 | 0.009 / 0.014 | 0.3 (3 sigma) |
 | SHA gain error (%) | 0.20 | 0.11 | 0.29 | 0.3 |
 
-The fast-mode codes are 16, 49, 81, 112, 143, 175, 207 and 238 at tt, the
-ideal codes at ss, and 17, 49, 81, 112, 143, 174, 206 and 238 at ff, for
-the centres of codes 16, 48, 80, 112, 143, 175, 207 and 239. The engine
-controls at the drivers' latches move 0.43 ns or more outside the phases
-that they gate, and with every engine output 1 ns late (`make
-bridge-delay`, tt) the eight codes are the same. That run took 106 minutes
-and 714 CPU minutes, of which 104 minutes were the converter's sign-off
-run, far over the 200 CPU-minute budget (`signoff/pending`, ci_time).
-ngspice reported 2,300 to 2,660 s of analysis for each whole-converter
-transient, 1,530 to 1,730 s for each residue chain and 500 to 750 s for
-each residue run, in elapsed time on the loaded machine.
+The fast-mode codes are 17, 49, 81, 112, 143, 175, 207 and 238 at tt,
+17, 48, 80, 112, 143, 175, 207 and 239 at ss, and 17, 49, 81, 112, 143,
+174, 206 and 238 at ff, for the centres of codes 16, 48, 80, 112, 143,
+175, 207 and 239, and slow mode gives the same codes. The first code read
+16 at tt and ss in the run of 306509a, before the engine summed its
+decisions as they arrive. The engine controls at the drivers' latches move
+0.43 ns or more outside the phases that they gate, and with every engine
+output 1 ns late (`make bridge-delay`, tt, run of 306509a) the eight codes
+were the same. The residue bench runs the analog core alone, with the
+engine's five controls replayed for the calibration slot with d0 forced
+against the largest dither and the two threshold samples, and gives the
+whole converter's peaks within 0.11 % (`doc/failures.rst`, 3.12).
+
+That `.ci/run` took 71 minutes and about 502 CPU minutes (user and system
+time), still far over the 200 CPU-minute budget (`signoff/pending`,
+ci_time). ngspice reported 1,850 to 2,160 s of analysis for each
+whole-converter transient, 1,500 to 1,650 s for each residue chain, 130
+to 165 s for each residue run and 335 to 400 s for each SHA sine deck, in
+elapsed time on the loaded machine. The run of 306509a had taken 106
+minutes and 714 CPU minutes, with 500 to 750 s for each residue run of the
+whole converter.
 
 Three planted faults, each a patch whose first lines say that it is a
 deliberate test bug, stand as `[[fault]]` entries that must make a passing
@@ -221,38 +230,36 @@ flow works in `build/engine_flow`. The following targets run outside CI.
 | `make crossings` | Runs every block bench at the crossings of the specification's ranges (`doc/crossings.rst`) |
 | `make bridge-delay` | Runs dc_fast at `CORNER` with every engine output 1 ns late at its bridge, whose codes must equal those at no delay |
 | `make gain-sweep` | Runs the model with g forced from 1.72 to 1.86 and with the budgets' splits (`doc/model.rst`) |
-| `make datasheet-plots` | Runs the model at tt in fast mode and draws the datasheet's curves into `doc/` with gnuplot, which CI does not need |
+| `make datasheet-plots` | Runs the model at tt in fast mode with the block parameters of a model_fast log (`MODEL_LOG`, by default that of `make signoff` at tt) and the mismatch table, and draws the datasheet's curves into `doc/` with gnuplot, which CI does not need |
 
 ## 6. Model figures
 
 The model benches model_fast and model_slow take the model's parameters
 from the block benches at their corner, converge the engine on the model and
 measure it (`doc/model.rst`). Section 2 gives their rows at every corner,
-from the same `.ci/run`. Those runs used Cf units 1 % over the unit
-capacitor (`doc/failures.rst`, 3.17), so g lies between 1.834 and 1.848. The
-first runs at tt, before that change (g near 1.86), gave INL 0.37 and
-0.45 LSB and DNL 0.45 LSB in fast and slow mode (`doc/model.rst`).
+from the `.ci/run` of commit 302b09a.
 
 The model adds, at every sampling instant, the noise of the worst instant
 from `bench/noise.sp`, which integrates ngspice's `.noise` of the residue
 amplifier and the SHA in each phase (an estimate for these clocked
-circuits, `doc/model.rst` section 6). That noise takes the fast-mode SNDR
-from about 48.5 dB to 45.7 to 47.8 dB. The model also takes each
-amplifier's third-order term from the residue chain fit, the SHA's
-tracking distortion from a sine deck (`bench/sha_sine.sp`), a threshold
-for each comparator at its own input common mode, an estimated comparator
-noise of 0.5 mV rms, and in the model benches the gain split, the
-reference-gain split and the thresholds moved to their 3 sigma worst
-(`model/mismatch.txt`, `doc/model.rst` sections 7 to 9). With all of
-these, one model_fast run at tt gave INL 0.697 LSB, DNL 0.606 LSB,
-SNDR 46.70 dB, SFDR 63.86 dB and g error 0.014 %, every row met
-(`doc/model.rst` section 11). The other corners and slow mode were not
-run with these terms, and `signoff/pending` (model_full) lists what is
-still open. The uncalibrated INL, with q held at
-Cf/Cs = 16/30, is 1.6 to 2.5 LSB, which the calibration takes to under
-0.52 LSB. `make gain-sweep` runs the model with g forced from 1.72 to
-1.86 and with the budgets' gain and reference-gain splits, outside CI, and
-`doc/model.rst` records its table.
+circuits, `doc/model.rst` section 6). It also takes each amplifier's
+third-order term from the residue chain fit, the SHA's tracking distortion
+from a sine deck (`bench/sha_sine.sp`), a threshold for each comparator at
+its own input common mode and an estimated comparator noise of 0.5 mV rms.
+In the model benches the gain split, the reference-gain split and the
+thresholds are moved to their 3 sigma worst (`model/mismatch.txt`,
+`doc/model.rst` sections 7 to 9). The table in `model/mismatch.txt` is
+copied from the bounds of an earlier `make mismatch-blocks` run and not
+yet generated from one (`signoff/pending`, model_full).
+
+With the 3 sigma splits the calibrated INL in fast mode rises from 0.36 to
+0.46 LSB without mismatch (the `.ci/run` of 306509a) to 0.57 to 0.76 LSB,
+and at ss_1p08V_m40C it misses the 0.75 LSB limit by 0.009 LSB (`signoff/pending`,
+amendgain_adc:spec:inl_fast). SFDR, a stretch row, falls to 59.3 dB at
+ff_1p32V_85C against 60 dB. The uncalibrated INL, with q held at
+Cf/Cs = 16/30, is 1.8 to 2.5 LSB. `make gain-sweep` runs the model with g
+forced from 1.72 to 1.86 and with the budgets' gain and reference-gain
+splits, outside CI, and `doc/model.rst` records its table.
 
 ## 7. Residue amplifier layout
 
