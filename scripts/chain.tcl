@@ -220,16 +220,21 @@ proc chain::fit {pairs} {
 # residue before it (and the reference step), so that an error made in one
 # step is not carried into the next.
 
+# A {time value} pair of numbers, or an error naming what it stood for
+proc chain::number_pair {entry what} {
+    if {[llength $entry] != 2 || ![string is double -strict [lindex $entry 0]]
+            || ![string is double -strict [lindex $entry 1]]} {
+        error "garbled $what '$entry'"
+    }
+    return $entry
+}
+
 proc chain::steps {residues start half} {
     variable ideal_gain
     set steps {}
     set previous {}
     foreach entry $residues {
-        if {[llength $entry] != 2 || ![string is double -strict [lindex $entry 0]]
-                || ![string is double -strict [lindex $entry 1]]} {
-            error "garbled residue '$entry'"
-        }
-        lassign $entry time value
+        lassign [chain::number_pair $entry residue] time value
         set phase [expr {int(round(($time - $start) / $half)) - 1}]
         set k [expr {$phase % 10}]
         if {$phase < 1 || $k == 0} {
@@ -306,11 +311,7 @@ proc chain::tracking_fit {samples amplitude frequency {phase 0.0}} {
     set values {}
     set angles {}
     foreach sample $samples {
-        if {[llength $sample] != 2 || ![string is double -strict [lindex $sample 0]]
-                || ![string is double -strict [lindex $sample 1]]} {
-            error "garbled sample '$sample'"
-        }
-        lassign $sample time held
+        lassign [chain::number_pair $sample sample] time held
         set angle [expr {2 * $pi * $frequency * $time + $phase}]
         set in   [expr {$amplitude * sin($angle)}]
         set quad [expr {$amplitude * cos($angle)}]

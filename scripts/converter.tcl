@@ -410,9 +410,9 @@ proc converter::clock_start {} {
     return [expr {$ramp + $startup}]
 }
 
+# The engine's first track phase starts with cycle 4, one every 6 cycles
 proc converter::track_start {mode sample} {
-    set period [converter::period $mode]
-    return [expr {[converter::clock_start] + (4.5 + 6 * $sample) * $period}]
+    return [converter::cycle_start $mode [expr {4 + 6 * $sample}]]
 }
 
 proc converter::gaussian_dither {count seed} {
