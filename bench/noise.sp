@@ -197,6 +197,8 @@ xshaa vdda vddd vcms refps refns slowbias sha_unit hold=1
 xshas vdda vddd vcms refps refns slowbias sha_unit hold=0
 
 .control
+* One thread: parallel runs share the cores, where a second thread only spins
+set num_threads=1
 set noaskquit
 * Each analysis starts new plots, so each figure is printed at once
 noise v(xraa.next) vcms dec 10 1meg 20g

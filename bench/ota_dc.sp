@@ -35,6 +35,8 @@ clnq  outnq 0 1p
 vd    vd 0 dc 0 ac 1
 
 .control
+* One thread: parallel runs share the cores, where a second thread only spins
+set num_threads=1
 set noaskquit
 
 *---- operating point at zero input

@@ -51,6 +51,8 @@ xq opq onq vdda vddd vddd refp refn rst vcm step_unit
 .tran 0.02n 410n
 
 .control
+* One thread: parallel runs share the cores, where a second thread only spins
+set num_threads=1
 set noaskquit
 save v(opf) v(onf) v(opq) v(onq)
 run

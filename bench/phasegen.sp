@@ -47,4 +47,10 @@ xl4   l4 p2e vddd 0 sg13g2_inv_8
 .meas tran decision_gap_2_ps param='(p1rise-p2efall)*1e12'
 .meas tran clk_to_p1_ps     param='(p1rise-clkrise)*1e12'
 
+* One thread: parallel runs share the cores, where a second thread only spins.
+* The .tran card above still runs once in batch mode.
+.control
+set num_threads=1
+.endc
+
 .end

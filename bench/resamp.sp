@@ -91,6 +91,8 @@ xe2   e2 d2 vddd 0 sg13g2_inv_1
 * RA2 when P1E falls. Cycles 4 and 5 carry level A, cycles 6 and 7 level B.
 * ----------------------------------------------------------------------------
 .control
+* One thread: parallel runs share the cores, where a second thread only spins
+set num_threads=1
 let half = 0.5*@vddd[dc]
 let g1 = vector(2)
 let g2 = vector(2)

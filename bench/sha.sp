@@ -9,7 +9,9 @@ sha gain error at 90 percent of full scale
 .include ../spice/sha.spice
 .include ../spice/resamp.spice
 
+* quarter = 1 with per = 100n runs slow mode, at the op-amps' quarter bias.
 .param per=25n t0={per/2} vin=0.36
+.param quarter=0
 
 * ----------------------------------------------------------------------------
 * Supplies, levels and bias
@@ -26,7 +28,8 @@ rrn   vrns refn 100
 ibias ibias 0 10u
 ribias ibias 0 1meg
 cibias ibias 0 0.5p
-xbias vdda 0 vddd ibias 0 vcmi vbp vbn vcp vcn full vrn vrp bias
+vslow slowbias 0 {quarter*vddd}
+xbias vdda 0 vddd ibias slowbias vcmi vbp vbn vcp vcn full vrn vrp bias
 * The bias cell has a second, dead operating point, which the solver finds at
 * ss unless it starts near the live one.
 .nodeset v(ibias)={vdd-0.5} v(vbn)=0.34 v(vbp)={vdd-0.5} v(vcp)={vdd-0.6}
@@ -118,5 +121,11 @@ xra1  vdda 0 outp outn vcm vcm vcmi vcmi vcm refp refn vcmi
 .meas tran track_error_pct param='100*(1-(tb1-tb3)/(2*vin))'
 .meas tran reset_error_pct param='100*(tx1-tx3)/(2*vin)'
 .meas tran hold_error_pct  param='100*(hx3-hx1)/(2*vin)'
+
+* One thread: parallel runs share the cores, where a second thread only spins.
+* The .tran card above still runs once in batch mode.
+.control
+set num_threads=1
+.endc
 
 .end

@@ -131,6 +131,8 @@ xrqcbv vdda vddd vcms refps refns vddd sha_unit hold=0 cv=1
 xrqcbi vdda vddd vcms refps refns vddd sha_unit hold=0 ci=1
 
 .control
+* One thread: parallel runs share the cores, where a second thread only spins
+set num_threads=1
 set noaskquit
 ac dec 50 10k 20g
 

@@ -109,4 +109,10 @@ cload outp outn 50f
 .meas tran sine_freq_hz param='fsig'
 .meas tran sine_phase   param='phase'
 
+* One thread: parallel runs share the cores, where a second thread only spins.
+* The .tran card above still runs once in batch mode.
+.control
+set num_threads=1
+.endc
+
 .end

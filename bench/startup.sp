@@ -40,6 +40,8 @@ sqnh onqh vdda hold 0 hold_switch
 .tran 1n 3u
 
 .control
+* One thread: parallel runs share the cores, where a second thread only spins
+set num_threads=1
 set noaskquit
 save v(opfl) v(onfl) v(vcmifl) v(opfh) v(onfh) v(vcmifh) v(opql) v(onql) v(vcmiql) v(opqh) v(onqh) v(vcmiqh)
 run

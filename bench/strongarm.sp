@@ -208,4 +208,10 @@ xlf5  lf5 f_dn lf3 vddd 0 sg13g2_and2_2
 .meas tran decision_margin_ps param='decision_gap_ps-decision_ps'
 .meas tran decision_floor_ps  param='1e12*max(tf2-te2, tf3-te3)'
 
+* One thread: parallel runs share the cores, where a second thread only spins.
+* The .tran card above still runs once in batch mode.
+.control
+set num_threads=1
+.endc
+
 .end

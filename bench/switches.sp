@@ -91,6 +91,8 @@ xsha  vdda 0 inp inn bp bn hxp hxn houtp houtn cmref vcmi vcm
 * Figures: worst resistance in each window
 * ----------------------------------------------------------------------------
 .control
+* One thread: parallel runs share the cores, where a second thread only spins
+set num_threads=1
 run
 let rbsp  = 0.01/abs(i(vbsp))
 let rbsn  = 0.01/abs(i(vbsn))

@@ -262,6 +262,38 @@ from schematic simulations with ``signoff sim`` at the corner named.
    deck (ss) and the residue chain's supply ramp (ss, slow mode). Gear at
    reltol 1e-3 stays, which runs through every deck.
 
+3.19 Every ngspice run took two threads
+   ngspice sets its own thread count (num_threads, 2 when not set) and
+   ignores OMP_NUM_THREADS, so every deck ran two threads while the benches
+   already ran several decks side by side. Eight copies of the residue
+   deck at once on the 8-core machine took 259 CPU seconds each with two
+   threads and 147 s with one, and ended sooner (208 s against 151 s of
+   wall time). Every deck now sets num_threads=1 in its control block.
+
+3.20 The decks with the engine ran at trtol 1
+   ngspice lowers trtol from 7 to 1 in any deck that holds an XSPICE
+   device, unless the variable xtrtol is set. The whole-converter and
+   residue-chain decks, which co-simulate the engine through XSPICE
+   bridges, therefore took their time steps under a seven times tighter
+   truncation tolerance than the block and core decks, and about twice
+   their time points: the analog core deck with one XSPICE bridge added
+   on CLK alone went from 3,051 to 5,570 time points. A 14-cycle stretch of
+   the chain deck at tt took 34,325 iterations and 425 CPU seconds, and
+   19,126 iterations and 210 s with xtrtol=7. The decks with the engine now
+   set xtrtol=7, so that every deck runs the one setting, and the setting
+   study compares both against the converged reference ("Simulator
+   setting", section 2).
+
+3.21 Slow-mode chain at ss stopped in the supply ramp
+   With trtol 7 in the decks that co-simulate the engine, the residue
+   chain of dc_slow at ss_1p08V_m40C stopped 5.7 ns into the 10 ns supply
+   ramp with "timestep too small" (timestep 2.5e-21 s), under the 2 ns
+   largest step of slow mode. At trtol 1 the same deck had run through, and
+   Gear at reltol 4e-3 had stopped at the same place (3.18). The supply ramp
+   of the converter and core decks is now drawn in ten straight pieces,
+   whose corners hold the step short while the devices turn on; the same
+   chain deck then ran past 1.1 us, where one straight ramp had stopped.
+
 4. Model
 --------
 
@@ -474,7 +506,7 @@ fixed seeds at tt_1p20V_27C, schematic, each as 3 sigma about the mean.
    (25.2 ns) and a residual of 373 uV. The reads now start 0.6 periods
    later, and the residual is 31 uV.
 
-9.3 Calibrated INL of 0.759 LSB at ss with the 3 sigma splits (open)
+9.3 Calibrated INL of 0.759 LSB at ss with the 3 sigma splits (met, marginal)
    Once the model took the gain split (-0.245 %), the reference-gain split
    (-0.275 %) and the comparator thresholds at their 3 sigma worst, with
    each amplifier's cubic term, ``signoff sim`` of model_fast gave a
@@ -484,3 +516,18 @@ fixed seeds at tt_1p20V_27C, schematic, each as 3 sigma about the mean.
    between the two amplifiers' reference steps. The fix is a smaller
    reference-gain split (larger or better matched Cr units), which is not
    made yet.
+
+   Once the decks with the engine ran trtol 7 like every other deck (3.20),
+   the residue chain's fit at ss moved within the setting's 0.2 mV budget
+   (RA1's cubic term 0.0254), and ``signoff sim`` of model_fast at
+   ss_1p08V_m40C, with the mismatch table that make mismatch-table wrote
+   from a make mismatch-blocks run, gave 0.737 LSB. The row is met by
+   0.013 LSB, a margin of the order of what the simulator setting moves,
+   so the smaller reference-gain split stays the advised fix.
+
+9.4 Slow-mode SHA figures taken at full bias
+   The SHA gain and offset deck ran at full bias and a 25 ns clock in both
+   modes, so slow mode's model took the SHA of fast mode. It now runs, as
+   the SHA sine deck does, at quarter bias with a 100 ns clock for slow
+   mode. The comparator deck is the same in both modes and now runs once a
+   corner, shared by the benches of both modes.

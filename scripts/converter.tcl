@@ -18,6 +18,13 @@ namespace eval converter {
     # Delay added to every engine output at its bridge, in seconds
     variable bridge_delay 0
 
+    # Truncation error tolerance (trtol) of the decks that co-simulate the
+    # engine. ngspice lowers trtol from its default of 7 to 1 in any deck
+    # with an XSPICE device unless xtrtol is set, which would give those
+    # decks a tighter setting than the block and core decks and about twice
+    # their time points. The configuration's setting keeps 7 in all of them.
+    variable trtol 7
+
     # Input-referred comparator noise, an estimate (V rms, doc/model.rst)
     variable comparator_noise 0.5e-3
 
@@ -80,19 +87,40 @@ proc converter::start_bench {root mode} {
 # make clean empties build/blocks.
 
 proc converter::digest {root header netlist mode vdd vddd} {
+    return [converter::digest_of [list $mode $vdd $vddd] $header $netlist [glob -directory $root \
+            spice/*.spice rtl/*.sv scripts/chain.tcl scripts/converter.tcl scripts/measure.tcl \
+            scripts/spice.tcl bench/strongarm.sp bench/sha.sp bench/sha_sine.sp bench/noise.sp]]
+}
+
+# The comparator deck is the same in both modes, so the benches of both
+# modes at one corner share its figures under a digest without the mode.
+proc converter::comparator_digest {root header netlist vdd vddd} {
+    return [converter::digest_of [list comparator $vdd $vddd] $header $netlist [lmap name {
+            bench/strongarm.sp scripts/converter.tcl scripts/measure.tcl scripts/spice.tcl} {
+        file join $root $name
+    }]]
+}
+
+proc converter::digest_of {parts header netlist paths} {
     package require sha1
-    set parts [list $mode $vdd $vddd]
     # signoff heads each bench's copy of the cells with the bench's name
     foreach path [list $header $netlist] {
         lappend parts [join [lsearch -all -inline -not -regexp \
                 [split [converter::read_file $path] \n] {^\*}] \n]
     }
-    foreach path [lsort [glob -directory $root spice/*.spice rtl/*.sv scripts/chain.tcl \
-            scripts/converter.tcl scripts/measure.tcl scripts/spice.tcl \
-            bench/strongarm.sp bench/sha.sp bench/sha_sine.sp bench/noise.sp]] {
+    foreach path [lsort $paths] {
         lappend parts [converter::read_file $path]
     }
     return [sha1::sha1 -hex [join $parts \x00]]
+}
+
+# Writes a result whole or not at all
+proc converter::keep {store value} {
+    set partial $store.[pid]
+    set channel [open $partial w]
+    puts $channel $value
+    close $channel
+    file rename -force $partial $store
 }
 
 proc converter::block_parameters {root folder header netlist mode vdd vddd} {
@@ -111,11 +139,7 @@ proc converter::block_parameters {root folder header netlist mode vdd vddd} {
 
     try {
         set kept [converter::run_blocks $root $folder $header $netlist $mode $vdd $vddd]
-        set partial $store.[pid]
-        set channel [open $partial w]
-        puts $channel [dict remove $kept cpu_s]
-        close $channel
-        file rename -force $partial $store
+        converter::keep $store [dict remove $kept cpu_s]
     } finally {
         file delete $lock
     }
@@ -126,33 +150,55 @@ proc converter::block_parameters {root folder header netlist mode vdd vddd} {
     return [dict get $kept parameters]
 }
 
+proc converter::block_deck {root header netlist name mode} {
+    set body [spice::bench_body [file join $root bench $name.sp]]
+    if {$name eq "noise" && $mode eq "slow"} {
+        set body [converter::replace_once $body ".param quarter=0" ".param quarter=1" \
+                bench/noise.sp]
+    }
+    if {$name in {sha sha_sine} && $mode eq "slow"} {
+        set body [converter::replace_once $body ".param quarter=0" ".param quarter=1" \
+                bench/$name.sp]
+        set body [converter::replace_once $body ".param per=25n" ".param per=100n" \
+                bench/$name.sp]
+    }
+    set text [spice::wrap "$name block bench" [list $header $netlist] $body]
+    set text [string map [list {$ROOT} $root] $text]
+    return [converter::localised $root $text]
+}
+
 proc converter::run_blocks {root folder header netlist mode vdd vddd} {
     variable comparator_noise
-    set decks {strongarm sha sha_sine noise}
-    set runs {}
-    foreach name $decks {
-        set body [spice::bench_body [file join $root bench $name.sp]]
-        if {$name eq "noise" && $mode eq "slow"} {
-            set body [converter::replace_once $body ".param quarter=0" ".param quarter=1" \
-                    bench/noise.sp]
-        }
-        if {$name eq "sha_sine" && $mode eq "slow"} {
-            set body [converter::replace_once $body ".param quarter=0" ".param quarter=1" \
-                    bench/sha_sine.sp]
-            set body [converter::replace_once $body ".param per=25n" ".param per=100n" \
-                    bench/sha_sine.sp]
-        }
-        set text [spice::wrap "$name block bench" [list $header $netlist] $body]
-        set text [string map [list {$ROOT} $root] $text]
-        lappend runs [spice::start $folder block_$name [converter::localised $root $text]]
+    set shared [file join $root build blocks \
+            comparator_[converter::comparator_digest $root $header $netlist $vdd $vddd].txt]
+    set mine [expr {[store::try_claim $shared $shared.lock] eq "mine"}]
+    set decks {sha sha_sine noise}
+    if {$mine} {
+        set decks [linsert $decks 0 strongarm]
     }
-    set chain [converter::residue_chain $root $folder $header $netlist $mode $vdd $vddd]
-    set logs [dict create]
-    foreach run $runs name $decks {
-        dict set logs $name [spice::wait $run]
+    try {
+        set runs {}
+        foreach name $decks {
+            lappend runs [spice::start $folder block_$name \
+                    [converter::block_deck $root $header $netlist $name $mode]]
+        }
+        set chain [converter::residue_chain $root $folder $header $netlist $mode $vdd $vddd]
+        set logs [dict create]
+        foreach run $runs name $decks {
+            dict set logs $name [spice::wait $run]
+        }
+        if {$mine} {
+            set comparator [measure::figures [dict get $logs strongarm] {offset_lo_mv offset_hi_mv}]
+            converter::keep $shared $comparator
+        }
+    } finally {
+        if {$mine} {
+            file delete $shared.lock
+        }
     }
-
-    set comparator [measure::figures [dict get $logs strongarm] {offset_lo_mv offset_hi_mv}]
+    if {!$mine} {
+        set comparator [converter::kept_comparator $root $folder $header $netlist $shared]
+    }
     set sha [measure::figures [dict get $logs sha] {gain_error_pct offset_mv}]
     lassign [converter::sha_tracking [dict get $logs sha_sine]] tracking tracking_report
     lassign [converter::held_noise [dict get $logs noise]] noise noise_report
@@ -185,6 +231,29 @@ proc converter::run_blocks {root folder header netlist mode vdd vddd} {
             cpu_s [dict get $chain cpu_s]]
 }
 
+# The comparator figures that the other mode's bench made at this corner,
+# waited for while it runs them. Where that bench has gone without them,
+# the deck runs here.
+proc converter::kept_comparator {root folder header netlist store} {
+    if {[store::claim $store $store.lock]} {
+        try {
+            set log [spice::run $folder block_strongarm \
+                    [converter::block_deck $root $header $netlist strongarm fast]]
+            set figures [measure::figures $log {offset_lo_mv offset_hi_mv}]
+            converter::keep $store $figures
+        } finally {
+            file delete $store.lock
+        }
+        return $figures
+    }
+    set figures [converter::read_file $store]
+    if {[catch {dict get $figures offset_lo_mv} low] || [catch {dict get $figures offset_hi_mv} high]
+            || ![string is double -strict $low] || ![string is double -strict $high]} {
+        error "garbled comparator figures in $store"
+    }
+    return $figures
+}
+
 # The SHA holds twelve samples of a full-scale sine at the model's record
 # frequency. The fit's third-order term, in-phase and quadrature together,
 # becomes the model's sha_cubic.
@@ -200,8 +269,8 @@ proc converter::sha_tracking {log} {
     }
     set fit [chain::tracking_fit $samples [dict get $figures sine_amp_v] \
             [dict get $figures sine_freq_hz] [dict get $figures sine_phase]]
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
-        error "no analysis time in the SHA sine log"
+    if {[catch {spice::cpu_of $log} cpu]} {
+        error "SHA sine log: $cpu"
     }
     set report [list \
         [format "sha_sine_mhz      = %.4f" [expr {[dict get $figures sine_freq_hz] / 1e6}]] \
@@ -289,8 +358,8 @@ proc converter::residue_chain {root folder header netlist mode vdd vddd} {
     lassign [chain::pairs $events] pairs1 pairs2
     set result [dict create ra1 [chain::fit $pairs1] ra2 [chain::fit $pairs2]]
 
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
-        error "no analysis time in the residue chain log"
+    if {[catch {spice::cpu_of $log} cpu]} {
+        error "residue chain log: $cpu"
     }
     dict set result cpu_s $cpu
     set report {}
@@ -375,14 +444,26 @@ proc converter::model_codes {root folder mode parameters inputs} {
 # inverter through 50 ohm, so the source is the inverse of CLK.
 
 proc converter::supply_lines {vdd vddd} {
-    set ramp [format %.4g $converter::ramp]
     return [list "" "* supplies, references and bias" \
-        "vdda    vdda  0 pwl(0 0 $ramp $vdd)" \
-        "vddd    vddd  0 pwl(0 0 $ramp $vddd)" \
+        "vdda    vdda  0 [converter::ramp_pwl $vdd]" \
+        "vddd    vddd  0 [converter::ramp_pwl $vddd]" \
         "vrefp   refp_source 0 0.8" "rrefp   refp_source refp 100" \
         "vrefn   refn_source 0 0.4" "rrefn   refn_source refn 100" \
         "vvcm    vcm_source  0 0.6" "rvcm    vcm_source  vcm  100" \
         "ibias   ibias 0 10u" "rbias   ibias 0 1meg" "cbias   ibias 0 0.5p"]
+}
+
+# The supply ramp is drawn in ten straight pieces. Their corners hold the
+# time step to a fraction of a nanosecond while the devices turn on; one
+# straight ramp under the 2 ns step of slow mode stopped the chain deck at
+# ss_1p08V_m40C with "timestep too small" 5.7 ns into the ramp.
+proc converter::ramp_pwl {volts} {
+    set points {}
+    for {set piece 0} {$piece <= 10} {incr piece} {
+        lappend points [format %.4g [expr {$converter::ramp * $piece / 10.0}]] \
+                [format %.6g [expr {$volts * $piece / 10.0}]]
+    }
+    return "pwl([join $points " "])"
 }
 
 proc converter::clock_lines {mode vddd} {
@@ -505,10 +586,11 @@ proc converter::deck {root folder header netlist mode vdd vddd q_code levels cal
     set to [expr {min($stop, [converter::track_start $mode [expr {[llength $levels] - 1}]])}]
     # The analysis is started from the control block alone. A .tran card as
     # well would run the converter twice in batch mode, and the second run
-    # finds the co-simulation already spent.
+    # finds the co-simulation already spent. ngspice runs one thread, since
+    # the runs share the cores and a second thread costs CPU time for little.
     set vectors [join [lmap name $probes {string cat v( $name )}] " "]
     set raw [join [lmap name $raw_probes {string cat v( $name )}] " "]
-    lappend lines "" ".control" \
+    lappend lines "" ".control" "set num_threads=1" "set xtrtol=$converter::trtol" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
         "save $vectors $raw i(vdda)" \
         "tran [expr {$period / 50}] $stop uic" \
@@ -554,8 +636,8 @@ proc converter::transistor_codes {root folder header netlist mode vdd vddd q inp
             $calibration $stop $probes "" 1 $raw_probes]
     set log [spice::run $folder converter $deck]
 
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
-        error "no analysis time in the converter log"
+    if {[catch {spice::cpu_of $log} cpu]} {
+        error "converter log: $cpu"
     }
     set current [dict get [measure::figures $log {idda}] idda]
 
@@ -721,7 +803,7 @@ proc converter::core_deck {root header netlist mode vdd vddd schedule levels cal
 
     set period [converter::period $mode]
     set vectors [join [lmap name $probes {string cat v( $name )}] " "]
-    lappend lines "" ".control" \
+    lappend lines "" ".control" "set num_threads=1" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
         "save $vectors" \
         "tran [expr {$period / 50}] $stop uic" \

@@ -1,15 +1,16 @@
 # ============================================================================
-# cpu_report.tcl -- ngspice analysis seconds of each bench of a run
+# cpu_report.tcl -- ngspice CPU and analysis seconds of each bench of a run
 # ============================================================================
 # Usage: tclsh scripts/cpu_report.tcl build/signoff/NAME
 #
-# The whole-converter, residue-chain and residue runs end with "rusage all",
-# whose line "Total analysis time (seconds) = X" is summed over each bench's
-# folder, every corner and sample included. A bench whose decks print no
-# such line is reported as not recorded. Time outside ngspice is not counted.
-# This ngspice measures the analysis in elapsed time, so on a machine with
-# more runs than cores the figures exceed the CPU time; .ci/run prints the
-# CPU time of the whole run at its end.
+# Each run that the project's command benches wait for ends its log with
+# "ngspice CPU time (seconds) = X", user and system time of its ngspice,
+# and these are summed over each bench's folder, every corner and sample
+# included. Beside them stands ngspice's own "Total analysis time", which
+# this ngspice measures in elapsed time, so that on a machine with more runs
+# than cores it exceeds the CPU time. The decks that signoff runs itself
+# carry no CPU line and are reported as not recorded. Time outside ngspice
+# is not counted; .ci/run prints the CPU time of the whole run at its end.
 
 proc fail {message} {
     puts stderr "cpu_report: $message"
@@ -33,11 +34,14 @@ if {![file isdirectory $folder]} {
 }
 
 set total 0.0
+set total_cpu 0.0
 set runs_total 0
-puts [format "%-16s %6s %10s" bench runs analysis_s]
+puts [format "%-16s %6s %10s %10s" bench runs analysis_s cpu_s]
 foreach bench [lsort [glob -nocomplain -types d -tails -directory $folder *]] {
     set seconds 0.0
+    set cpu 0.0
     set runs 0
+    set timed 0
     foreach log [logs_under [file join $folder $bench]] {
         set channel [open $log]
         set text [read $channel]
@@ -46,14 +50,18 @@ foreach bench [lsort [glob -nocomplain -types d -tails -directory $folder *]] {
             set seconds [expr {$seconds + $value}]
             incr runs
         }
+        foreach {-> value} [regexp -all -inline {ngspice CPU time \(seconds\) = ([0-9.eE+-]+)} $text] {
+            set cpu [expr {$cpu + $value}]
+            incr timed
+        }
     }
-    if {$runs} {
-        puts [format "%-16s %6d %10.1f" $bench $runs $seconds]
-    } else {
-        puts [format "%-16s %6d %10s" $bench $runs "not recorded"]
-    }
+    set analysis [expr {$runs ? [format %.1f $seconds] : "not recorded"}]
+    set used [expr {$timed ? [format %.1f $cpu] : "not recorded"}]
+    puts [format "%-16s %6d %10s %10s" $bench $runs $analysis $used]
     set total [expr {$total + $seconds}]
+    set total_cpu [expr {$total_cpu + $cpu}]
     incr runs_total $runs
 }
-puts [format "%-16s %6d %10.1f" total $runs_total $total]
+puts [format "%-16s %6d %10.1f %10.1f" total $runs_total $total $total_cpu]
 puts [format "ngspice analysis minutes in all: %.1f" [expr {$total / 60.0}]]
+puts [format "ngspice CPU minutes in all: %.1f" [expr {$total_cpu / 60.0}]]

@@ -87,4 +87,6 @@ puts [format "control_margin_ns = %.3f" [expr {$worst * 1e9}]]
 puts [format "bridge_delay_ns = %.3f" [expr {$converter::bridge_delay * 1e9}]]
 puts [format "analog_power_mw = %.4f" [dict get $transistors power_mw]]
 puts [format "transient_cpu_s = %.1f" [dict get $transistors cpu_s]]
+# CPU seconds of the ngspice runs that this bench made, kept figures left out
+puts [format "ngspice_cpu_s   = %.1f" $spice::total_cpu]
 puts [format "bench_wall_s    = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

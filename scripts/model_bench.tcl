@@ -88,4 +88,6 @@ puts [format "sfdr_db       = %.3f" [dict get $figures sfdr_db]]
 puts [format "inl_uncal_lsb = %.4f" [dict get $figures inl_uncal_lsb]]
 puts [format "dnl_uncal_lsb = %.4f" [dict get $figures dnl_uncal_lsb]]
 puts [format "model_wall_s  = %.1f" [expr {([clock milliseconds] - $model_started) / 1000.0}]]
+# CPU seconds of the ngspice runs that this bench made, kept figures left out
+puts [format "ngspice_cpu_s   = %.1f" $spice::total_cpu]
 puts [format "bench_wall_s  = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -71,9 +71,8 @@ if {[catch {
 } message]} {
     fail $message
 }
-set cpu {}
-if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
-    fail "no analysis time in the ngspice log"
+if {[catch {spice::cpu_of $log} cpu]} {
+    fail $cpu
 }
 
 # ----------------------------------------------------------------------------

@@ -20,13 +20,15 @@ proc fail {message} {
 # ----------------------------------------------------------------------------
 # The first two are the references, which must agree within 0.1 mV. Every
 # candidate is judged against the tighter one. The slowest runs start first.
+# Each gives its options and the truncation error tolerance (trtol). The
+# references keep trtol at 1, which ngspice takes in a deck with XSPICE
+# devices unless told otherwise.
 
 set settings {
-    gear_5e-5  {.option method=gear reltol=5e-5}
-    gear_1e-4  {.option method=gear reltol=1e-4}
-    gear_1e-3  {.option method=gear reltol=1e-3}
-    gear_2e-3  {.option method=gear reltol=2e-3}
-    gear_4e-3  {.option method=gear reltol=4e-3}
+    gear_5e-5      {{.option method=gear reltol=5e-5} 1}
+    gear_1e-4      {{.option method=gear reltol=1e-4} 1}
+    gear_1e-3_tr1  {{.option method=gear reltol=1e-3} 1}
+    gear_1e-3      {{.option method=gear reltol=1e-3} 7}
 }
 set references {gear_5e-5 gear_1e-4}
 
@@ -96,9 +98,10 @@ while {[llength $queue] || [llength $running]} {
         set queue [lrange $queue 1 end]
         set place [file join $folder $name]
         file mkdir $place
+        lassign [dict get $settings $name] options converter::trtol
         if {[catch {
             set deck [converter::deck $root $place $header $netlist $mode $vdd $vddd $q_code \
-                    $levels $calibration $stop $probes [dict get $settings $name] 0]
+                    $levels $calibration $stop $probes $options 0]
             lappend running [list $name [spice::start $place run $deck]]
         } message]} {
             fail "$name: $message"
@@ -189,14 +192,14 @@ proc worst_difference {one other start half} {
 }
 
 set reference [dict get $results [lindex $references 0] values]
-puts [format "%-10s %10s %12s %12s" setting cpu_s first_mv input_mv]
+puts [format "%-14s %10s %12s %12s" setting cpu_s first_mv input_mv]
 foreach name [dict keys $settings] {
     set cpu [dict get $results $name cpu]
     if {[catch {worst_difference [dict get $results $name values] $reference $from [expr {$period / 2}]} worst]} {
         fail "$name: $worst"
     }
     lassign $worst first referred
-    puts [format "%-10s %10s %12.4f %12.4f" $name $cpu [expr {$first * 1e3}] [expr {$referred * 1e3}]]
+    puts [format "%-14s %10s %12.4f %12.4f" $name $cpu [expr {$first * 1e3}] [expr {$referred * 1e3}]]
     set key [string map {- m . p} $name]
     if {[string is double -strict $cpu]} {
         puts [format "cpu_%s_s = %.1f" $key $cpu]

@@ -2,7 +2,10 @@
 # spice.tcl -- runs ngspice decks inside a signoff command bench
 # ============================================================================
 
-namespace eval spice {}
+namespace eval spice {
+    # CPU seconds of every run that this process has waited for
+    variable total_cpu 0.0
+}
 
 # ----------------------------------------------------------------------------
 # Environment given by signoff
@@ -84,9 +87,22 @@ proc spice::done {run} {
     return 1
 }
 
+# The CPU time of a run, user and system, is read from its ngspice once it
+# has exited and before the pipe is closed, and added to the end of its log
+# as "ngspice CPU time (seconds) = X".
 proc spice::wait {run} {
     lassign $run pipe log name
+    while {![spice::done $run]} {
+        after 200
+    }
+    set cpu [spice::cpu_seconds [pid $pipe]]
     set status [catch {close $pipe} message]
+    if {$cpu ne ""} {
+        set spice::total_cpu [expr {$spice::total_cpu + $cpu}]
+        set channel [open $log a]
+        puts $channel [format "ngspice CPU time (seconds) = %.2f" $cpu]
+        close $channel
+    }
     set channel [open $log]
     set text [read $channel]
     close $channel
@@ -98,6 +114,63 @@ proc spice::wait {run} {
         error "ngspice run $name failed: [lindex $problems 0] (see $log)"
     }
     return $text
+}
+
+# User and system seconds of the processes of a pipe, from their stat
+# lines (fields 14 and 15, in clock ticks); empty where none can be read.
+proc spice::cpu_seconds {processes} {
+    set ticks 0
+    set read 0
+    foreach process $processes {
+        set stat /proc/$process/stat
+        if {[catch {open $stat} channel]} {
+            continue
+        }
+        set fields [read $channel]
+        close $channel
+        if {[catch {spice::stat_ticks $fields} used]} {
+            error "$stat: $used"
+        }
+        incr ticks $used
+        incr read
+    }
+    if {!$read} {
+        return ""
+    }
+    return [expr {$ticks / double([spice::clock_ticks])}]
+}
+
+# utime plus stime of one stat line. The command name in parentheses may
+# hold spaces and parentheses, so the fields are counted after its last ")".
+proc spice::stat_ticks {line} {
+    set close [string last ") " $line]
+    if {$close < 0} {
+        error "garbled stat line"
+    }
+    set tail [string range $line [expr {$close + 2}] end]
+    lassign [lrange $tail 11 12] user system
+    if {![string is integer -strict $user] || ![string is integer -strict $system]} {
+        error "garbled stat line"
+    }
+    return [expr {$user + $system}]
+}
+
+proc spice::clock_ticks {} {
+    variable ticks
+    if {![info exists ticks]} {
+        if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks] || $ticks <= 0} {
+            error "cannot read the clock tick rate (getconf CLK_TCK)"
+        }
+    }
+    return $ticks
+}
+
+# The CPU seconds that spice::wait added to a log
+proc spice::cpu_of {text} {
+    if {![regexp {ngspice CPU time \(seconds\) = ([0-9.eE+-]+)} $text -> cpu]} {
+        error "no CPU time in the ngspice log"
+    }
+    return $cpu
 }
 
 proc spice::run {folder name deck} {

@@ -9,6 +9,18 @@ namespace eval store {}
 # finds the lock taken waits for it, or takes over a lock whose process
 # has gone.
 proc store::claim {result lock} {
+    while {1} {
+        switch -- [store::try_claim $result $lock] {
+            kept { return 0 }
+            mine { return 1 }
+        }
+        after 5000
+    }
+}
+
+# Does not wait: returns kept when the result is there, mine when this
+# process took the lock, and busy while another process holds it.
+proc store::try_claim {result lock} {
     file mkdir [file dirname $lock]
     while {![file exists $result]} {
         if {![catch {open $lock {WRONLY CREAT EXCL}} channel]} {
@@ -16,17 +28,16 @@ proc store::claim {result lock} {
             close $channel
             if {[file exists $result]} {
                 file delete $lock
-                return 0
+                return kept
             }
-            return 1
+            return mine
         }
-        if {[store::lock_dead $lock]} {
-            file delete $lock
-            continue
+        if {![store::lock_dead $lock]} {
+            return busy
         }
-        after 5000
+        file delete $lock
     }
-    return 0
+    return kept
 }
 
 # A lock is dead when the process that wrote it no longer runs. One just

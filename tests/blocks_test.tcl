@@ -27,6 +27,29 @@ fails_with digest_missing {cannot read*} {
     converter::digest $root $header [file join $cases no_such.spice] fast 1.2 1.2
 }
 
+# The comparator's digest leaves the mode out and keeps the corner and cells
+set shared        [converter::comparator_digest $root $header [file join $cases cells_dc.spice] 1.2 1.2]
+set shared_model  [converter::comparator_digest $root $header [file join $cases cells_model.spice] 1.2 1.2]
+set shared_supply [converter::comparator_digest $root $header [file join $cases cells_dc.spice] 1.08 1.08]
+set shared_cells  [converter::comparator_digest $root $header [file join $cases cells_changed.spice] 1.2 1.2]
+check comparator_digest_form   {[regexp {^[0-9a-f]{40}$} $shared] && $shared ne $dc && $shared ne $slow}
+check comparator_digest_bench  {$shared eq $shared_model}
+check comparator_digest_supply {$shared ne $shared_supply}
+check comparator_digest_cells  {$shared ne $shared_cells}
+
+# Block decks: slow mode runs the SHA decks at quarter bias and 100 ns, the
+# comparator deck as it stands
+set cells_dc [file join $cases cells_dc.spice]
+foreach name {sha sha_sine} {
+    set fast_deck [converter::block_deck $root $header $cells_dc $name fast]
+    set slow_deck [converter::block_deck $root $header $cells_dc $name slow]
+    check ${name}_deck_fast {[string first ".param quarter=0" $fast_deck] > 0 && [string first ".param per=25n" $fast_deck] > 0}
+    check ${name}_deck_slow {[string first ".param quarter=1" $slow_deck] > 0 && [string first ".param per=100n" $slow_deck] > 0}
+}
+check strongarm_deck_modes {[converter::block_deck $root $header $cells_dc strongarm fast] eq \
+        [converter::block_deck $root $header $cells_dc strongarm slow]}
+check block_deck_one_thread {[string first "set num_threads=1" [converter::block_deck $root $header $cells_dc sha fast]] > 0}
+
 # Noise of the worst sampling instant, from the noise deck's figures
 proc noise_log {amplify sample hold track} {
     return "noise_ra_amplify_uv = $amplify\nnoise_ra_sample_uv = $sample\nnoise_sha_hold_uv = $hold\nnoise_sha_track_uv = $track\n"
@@ -67,14 +90,14 @@ proc sine_log {cubic {drop ""}} {
         }
         append text "vh$k = [expr {$in + $cubic * $in ** 3}]\n"
     }
-    return "${text}Total analysis time (seconds) = 49.9\n"
+    return "${text}Total analysis time (seconds) = 52.1\nngspice CPU time (seconds) = 49.9\n"
 }
 lassign [converter::sha_tracking [sine_log -0.02]] fit report
 check sine_cubic   {abs([dict get $fit cubic] + 0.02) < 1e-6}
 check sine_report  {[lsearch -glob $report "sha_sine_cpu_s*49.9"] >= 0 && [lsearch -glob $report "sha_cubic_fit *-0.02000"] >= 0}
 fails_with sine_missing {no figure 'ts7'*} {converter::sha_tracking [sine_log 0.0 ts7]}
-fails_with sine_no_time {no analysis time*} {
-    converter::sha_tracking [string map {"Total analysis" "Total"} [sine_log 0.0]]
+fails_with sine_no_time {*no CPU time*} {
+    converter::sha_tracking [string map {"ngspice CPU" "ngspice"} [sine_log 0.0]]
 }
 
 # Store: a kept file is read back, a garbled one stops the bench
@@ -127,6 +150,32 @@ check lock_own_alive     {![store::lock_dead $store.lock]}
 set read [converter::block_parameters $scratch $scratch $header [file join $cases cells_dc.spice] fast 1.2 1.2]
 check lock_store_read    {[dict get $read g2] == 1.86}
 file delete $store.lock
+
+# A claim that does not wait: kept, mine or busy
+set probe [file join $scratch build blocks probe.txt]
+file delete $probe $probe.lock
+check try_claim_mine   {[store::try_claim $probe $probe.lock] eq "mine" && [string trim [converter::read_file $probe.lock]] == [pid]}
+check try_claim_busy   {[store::try_claim $probe $probe.lock] eq "busy"}
+set channel [open $probe.lock w]
+puts $channel 999999999
+close $channel
+check try_claim_dead   {[store::try_claim $probe $probe.lock] eq "mine"}
+converter::keep $probe {offset_lo_mv 0.25 offset_hi_mv -0.5}
+check try_claim_kept   {[store::try_claim $probe $probe.lock] eq "kept"}
+file delete $probe.lock
+
+# Comparator figures made by the other mode's bench, and garbled ones
+set figures [converter::kept_comparator $scratch $scratch $header $cells_dc $probe]
+check comparator_kept  {[dict get $figures offset_lo_mv] == 0.25 && [dict get $figures offset_hi_mv] == -0.5}
+converter::keep $probe {offset_lo_mv 0.25}
+fails_with comparator_missing {garbled comparator figures*} {
+    converter::kept_comparator $scratch $scratch $header $cells_dc $probe
+}
+converter::keep $probe {offset_lo_mv 0.25 offset_hi_mv x}
+fails_with comparator_garbled {garbled comparator figures*} {
+    converter::kept_comparator $scratch $scratch $header $cells_dc $probe
+}
+file delete $probe
 
 # A failed run leaves no lock behind
 file delete $store

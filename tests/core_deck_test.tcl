@@ -54,3 +54,11 @@ check input_second {[near [lindex $signal 4] [expr {$start + 12.5e-9 + 18.75e-9 
 check input_third  {[near [lindex $signal 6] [expr {$start + 62.5e-9 + 18.75e-9}]] && [lindex $signal 9] == 0.75}
 check input_negative {[lindex [points [converter::schedule_pwl fast $tracks 2 {0.2 -0.1 0.3} -1]] 1] == 0.5}
 fails_with input_count {*2 levels for 3 scheduled cycles*} {converter::schedule_pwl fast $tracks 2 {0.2 0.1} 1}
+
+# Supply ramp in ten straight pieces over 10 ns, from zero to the supply
+set ramp [converter::ramp_pwl 1.08]
+regexp {^pwl\((.*)\)$} $ramp -> points
+check ramp_points  {[llength $points] == 22}
+check ramp_ends    {[lindex $points 0] == 0 && [lindex $points 1] == 0 && [lindex $points end-1] == 1e-08 && [lindex $points end] == 1.08}
+check ramp_piece   {[lindex $points 2] == 1e-09 && abs([lindex $points 3] - 0.108) < 1e-9}
+check ramp_lines   {[lsearch -exact [converter::supply_lines 1.2 1.08] "vddd    vddd  0 [converter::ramp_pwl 1.08]"] >= 0}

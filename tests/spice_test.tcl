@@ -36,3 +36,36 @@ check done_running {![spice::done $long]}
 close [lindex $short 0]
 exec kill [pid [lindex $long 0]]
 catch {close [lindex $long 0]}
+
+# CPU time from a stat line: utime 250 and stime 50 ticks, with a command
+# name that holds a space and a parenthesis
+check stat_ticks      {[spice::stat_ticks "4321 (ngspice (b) x) Z 1 2 3 4 5 6 7 8 9 10 250 50 0 0 20 0"] == 300}
+check stat_ticks_swap {[spice::stat_ticks "4321 (ngspice) Z 1 2 3 4 5 6 7 8 9 10 50 250 0 0 20 0"] == 300}
+check stat_ticks_user {[spice::stat_ticks "4321 (ngspice) Z 1 2 3 4 5 6 7 8 9 10 7 0 0 0 20 0"] == 7}
+check stat_garbled    {[catch {spice::stat_ticks "4321 ngspice Z 1 2"}]}
+check stat_short      {[catch {spice::stat_ticks "4321 (ngspice) Z 1 2 3"}]}
+check stat_letters    {[catch {spice::stat_ticks "4321 (ngspice) Z 1 2 3 4 5 6 7 8 9 10 a b 0 0"}]}
+
+# A busy child: its CPU time is read from its stat line once it has exited,
+# before the pipe is closed; a process that is gone gives none
+set busy [open "|sh -c {i=0; while \[ \$i -lt 400000 \]; do i=\$((i+1)); done}" r]
+while {![spice::done [list $busy]]} {
+    after 50
+}
+set used [spice::cpu_seconds [pid $busy]]
+close $busy
+check cpu_busy       {$used > 0.1}
+check cpu_gone       {[spice::cpu_seconds 999999999] eq ""}
+
+# spice::wait adds the CPU line to the log and to the process total
+set folder [file join [file normalize build] tests spice_cpu]
+file delete -force $folder
+file mkdir $folder
+set log [file join $folder run.log]
+set before $spice::total_cpu
+set run [list [open "|sh -c {i=0; while \[ \$i -lt 200000 \]; do i=\$((i+1)); done; echo 'Total analysis time (seconds) = 1'} >& [list $log]" w] $log run]
+set text [spice::wait $run]
+check cpu_logged     {[spice::cpu_of $text] > 0.05}
+check cpu_total      {$spice::total_cpu - $before > 0.05}
+check cpu_missing    {[catch {spice::cpu_of "Total analysis time (seconds) = 1"}]}
+file delete -force $folder
