@@ -70,10 +70,11 @@ xsha  vdda 0 inp inn outp outn vcmi vcm vbp vbn vcp vcn full vrn vrp
 
 * The SHA starts in hold and RA1 in its amplifying phase, where XP and XN
 * float, so the operating point holds them near VCMI until the first reset.
-* RA1's comparator evaluates its shorted input there, so its latch is given
-* a side to start from.
+* RA1's comparator evaluates its shorted input there and finds its own
+* side: a nodeset on its latch stopped the operating point at ff with
+* quarter bias, and the held figures are the same without it within
+* 0.003 % at the other corners.
 .ic v(xsha.xp)=0.5 v(xsha.xn)=0.5 v(xra1.xp)=0.5 v(xra1.xn)=0.5
-.nodeset v(xra1.xcomp.lp)=0 v(xra1.xcomp.ln)={vdd}
 
 * ----------------------------------------------------------------------------
 * RA1 as the load, with its select switch, Cs, comparator and op-amp

@@ -531,3 +531,11 @@ fixed seeds at tt_1p20V_27C, schematic, each as 3 sigma about the mean.
    the SHA sine deck does, at quarter bias with a 100 ns clock for slow
    mode. The comparator deck is the same in both modes and now runs once a
    corner, shared by the benches of both modes.
+
+   In the first .ci/run with it (commit 4b4118d) the operating point of the
+   SHA deck failed at ff_1p32V_85C with quarter bias (gmin and source
+   stepping both failed), so dc_slow and model_slow gave no figures there.
+   The nodeset that put RA1's comparator latch on one side was the cause:
+   without it the deck converges at ff with quarter bias (gain error
+   0.344 %), and at the five other corner and mode pairs it gives the same
+   gain error within 0.003 % as with it. The nodeset is gone.

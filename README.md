@@ -182,10 +182,13 @@ DVALID follow a sample's track phase by 11 master cycles, once every 6
 master cycles. q is preset from G_IN while G_LOAD is high.
 
 Every deck that feeds or judges the converter runs ngspice with Gear
-integration at reltol 1e-3, given once in the `[spice]` options of
-`signoff/amendgain_adc.toml`. `doc/simulator_setting.rst` records the
-comparison that chose it, in which it stays within 0.064 mV of a converged
-reference at tt and ss, the cheapest setting within the 0.2 mV budget. The residue amplifiers' gain g, reference gain r
+integration at reltol 1e-3 and trtol 7, given once in the `[spice]` options
+of `signoff/amendgain_adc.toml`, on one ngspice thread. The decks that
+co-simulate the engine set xtrtol to 7, because ngspice lowers trtol to 1
+wherever an XSPICE device stands. `doc/simulator_setting.rst` records the
+comparison that chose it, in which it stays within 0.152 mV of a converged
+reference at tt and 0.088 mV at ss, inside the 0.2 mV budget, for under half
+the time of trtol 1. The residue amplifiers' gain g, reference gain r
 and offset, which the model takes, come from a straight-line fit of every
 residue that each amplifier holds on the next stage's Cs in a conversion of
 three inputs on transistors (`scripts/chain.tcl`), run inside the dc and
@@ -193,7 +196,11 @@ model benches at each corner. The dc and model benches of one mode need the
 same block runs at a corner, so the first to start them keeps their figures
 in `build/blocks`, under a digest of the corner, the cells, the decks and
 the scripts, and the other waits for them and reads them there
-(`blocks_kept = 1` in its output). `make clean` empties that folder.
+(`blocks_kept = 1` in its output). The comparator deck is the same in both
+modes, so the benches of both modes at a corner share it. `make clean`
+empties that folder. Each ngspice run's CPU time, user and system, is read
+from its process when it ends and added to its log, and each bench prints
+the sum (`ngspice_cpu_s`).
 
 ## 5. Set-up and use
 
@@ -215,7 +222,7 @@ Two commands do all the work:
 
 `make signoff` runs `signoff run signoff/amendgain_adc.toml`. CI runs it
 and `signoff run signoff/resamp.toml` side by side after the tests,
-printing each bench's ngspice CPU seconds. `CORNER=ss_1p08V_m40C make
+printing each bench's ngspice CPU seconds (`scripts/cpu_report.tcl`). `CORNER=ss_1p08V_m40C make
 converter` picks another corner. `make engine` runs the engine's bench and
 reset test, and `make engine-flow` its OpenROAD flow, as in section 3. The
 flow works in `build/engine_flow`. The following targets run outside CI.
