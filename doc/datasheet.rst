@@ -276,7 +276,7 @@ and stretch rows.
      - bcs
 
 Unless a row says otherwise, its figures come from one ``.ci/run`` on a
-fresh clone of commit 302b09a, whose circuits, benches and model this
+fresh clone of commit a1b6ec9, whose circuits, benches and model this
 version keeps, as recorded in the README, section 2. Each figure is marked by its
 source, as the following table defines.
 
@@ -304,14 +304,15 @@ for clocked circuits from their small-signal noise, not a transient noise
 simulation. The model also takes each amplifier's cubic term, the SHA's
 tracking distortion, a threshold for each comparator and an estimated
 comparator noise, and the model benches move the splits and thresholds to
-their 3 sigma worst from a table copied from an earlier mismatch run
-(section 4.5, section 8, model_full).
+their 3 sigma worst from a table that ``make mismatch-table`` wrote from a
+``make mismatch-blocks`` run on the tree of commit 4b4118d (section 4.5,
+section 8, model_full).
 
 4.2 Fast mode
 ~~~~~~~~~~~~~
 
 The rows of fast mode (40 MHz, full bias) are given in the following table,
-every figure from the ``.ci/run`` of commit 302b09a. The row dc_fast_typical
+every figure from the ``.ci/run`` of commit a1b6ec9. The row dc_fast_typical
 is dc_fast at tt alone, and the power rows are in section 5.
 
 .. list-table::
@@ -342,50 +343,50 @@ is dc_fast at tt alone, and the power rows are in section 5.
    * - inl_fast, calibrated INL
      - at most 0.75 LSB
      - model
-     - 0.697 LSB
-     - 0.759 LSB
-     - 0.567 LSB
-     - missed at ss
+     - 0.653 LSB
+     - 0.738 LSB
+     - 0.580 LSB
+     - met (by 0.012 LSB at ss)
    * - dnl_fast, calibrated DNL
      - at most 0.75 LSB
      - model
-     - 0.606 LSB
-     - 0.582 LSB
-     - 0.654 LSB
+     - 0.592 LSB
+     - 0.568 LSB
+     - 0.640 LSB
      - met
    * - sndr_fast, 2.899 MHz sine, with noise
      - at least 44 dB
      - model
-     - 46.70 dB
-     - 47.15 dB
-     - 45.23 dB
+     - 46.72 dB
+     - 47.20 dB
+     - 45.34 dB
      - met
    * - sfdr_fast, 2.899 MHz sine (stretch)
      - at least 60 dB
      - model
-     - 63.86 dB
-     - 60.74 dB
-     - 59.28 dB
+     - 62.20 dB
+     - 60.60 dB
+     - 59.43 dB
      - missed at ff
    * - g_settling_fast, g after 10,000 samples from its final value (stretch)
      - at most 0.1 %
      - model
-     - 0.014 %
      - 0.011 %
-     - 0.020 %
+     - 0.011 %
+     - 0.017 %
      - met
    * - inl_uncal_fast, q held at 16/30
      - printed only
      - model
-     - 2.09 LSB
-     - 2.19 LSB
-     - 2.48 LSB
+     - 2.10 LSB
+     - 2.22 LSB
+     - 2.55 LSB
      - printed
    * - pm_ra_dm_full, RA differential loop
      - at least 60 deg
      - schematic
      - 92.9 deg
-     - 94.2 deg
+     - 94.3 deg
      - 94.4 deg
      - met
    * - pm_ra_cm_full, RA common-mode loop
@@ -420,9 +421,9 @@ is dc_fast at tt alone, and the power rows are in section 5.
        phases that they gate (project row)
      - at least 0 ns
      - schematic
-     - 0.614 ns
-     - 0.984 ns
-     - 0.430 ns
+     - 0.636 ns
+     - 1.031 ns
+     - 0.444 ns
      - met
 
 The 8 DC inputs are the centres of codes 16, 48, 80, 112, 143, 175, 207
@@ -437,7 +438,7 @@ the outputs, and the decks print 180 degrees where no crossing exists.
 ~~~~~~~~~~~~~
 
 The rows of slow mode (10 MHz, quarter bias) are given in the following
-table, every figure from the ``.ci/run`` of commit 302b09a. The customer
+table, every figure from the ``.ci/run`` of commit a1b6ec9. The customer
 specification states no SNDR or SFDR row for slow mode, and none is recorded
 for this version.
 
@@ -462,30 +463,30 @@ for this version.
    * - agree_slow, model against transistors on the 8 codes
      - at most 1 LSB
      - model and schematic
-     - 0 LSB
+     - 1 LSB
      - 1 LSB
      - 0 LSB
      - met
    * - inl_slow, calibrated INL
      - at most 0.75 LSB
      - model
-     - 0.454 LSB
-     - 0.517 LSB
-     - 0.517 LSB
+     - 0.473 LSB
+     - 0.546 LSB
+     - 0.554 LSB
      - met
    * - dnl_slow, calibrated DNL
      - at most 0.75 LSB
      - model
-     - 0.458 LSB
-     - 0.629 LSB
-     - 0.486 LSB
+     - 0.546 LSB
+     - 0.611 LSB
+     - 0.487 LSB
      - met
    * - inl_uncal_slow, q held at 16/30
      - printed only
      - model
-     - 1.95 LSB
-     - 1.77 LSB
-     - 2.40 LSB
+     - 1.98 LSB
+     - 1.78 LSB
+     - 2.39 LSB
      - printed
    * - pm_ra_dm_quarter, RA differential loop
      - at least 60 deg
@@ -529,12 +530,12 @@ for this version.
 The residue range under mismatch and the engine's rows are given in the
 following table. The residue peak is RA1's first residue in a calibration
 slot with d0 forced against the largest clipped dither, the worst of 10
-fixed-seed mismatch samples, from the ``.ci/run`` of commit 302b09a, whose
+fixed-seed mismatch samples, from the ``.ci/run`` of commit a1b6ec9, whose
 residue bench runs the analog core alone with the engine's controls
 replayed for the slots that set the peaks. The
 engine rows do not depend on a SPICE corner. They come from one run each of
 ``make engine`` and ``make engine-flow`` on the version recorded in the
-README, section 3, and the ``.ci/run`` of commit 302b09a gave the same
+README, section 3, and the ``.ci/run`` of commit a1b6ec9 gave the same
 figures. The flow times the routed engine at the kit's slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate,
 at a 25 ns clock.
@@ -550,7 +551,7 @@ at a 25 ns clock.
    * - residue_peak, share of the next stage's range
      - at most 98 %
      - schematic
-     - 97.39 % (tt), 97.02 % (ss), 97.75 % (ff)
+     - 97.39 % (tt), 97.03 % (ss), 97.75 % (ff)
    * - engine_bench, failed checks of 35
      - 0
      - engine RTL and model, Icarus
@@ -583,7 +584,7 @@ common-mode loop gain stays under unity, counted as 180 deg (extracted,
 
 The block parameters that the model takes in fast mode at tt_1p20V_27C are
 given in the following table, as printed by the model_fast bench of the
-``.ci/run`` of commit 302b09a, from the schematics' residue chain,
+``.ci/run`` of commit a1b6ec9, from the schematics' residue chain,
 StrongARM bench, SHA benches and noise deck. The model bench then moves the
 gains, reference gains and thresholds to their 3 sigma worst from
 model/mismatch.txt (last column). The curves in section 7 use these
@@ -599,19 +600,19 @@ parameters with those shifts.
      - Source, mismatch shift
    * - g1, g2
      - Effective gain of RA1 and RA2, cubic fit
-     - 1.83935, 1.83902
-     - Residue chain, gain split -0.245 %
+     - 1.83904, 1.83894
+     - Residue chain, gain split -0.234 %
    * - r1, r2
      - Reference gain of RA1 and RA2
-     - 0.924364, 0.924363
-     - Residue chain, reference-gain split -0.275 %
+     - 0.924476, 0.924526
+     - Residue chain, reference-gain split -0.273 %
    * - cubic1, cubic2
      - Third-order term of RA1 and RA2
-     - 0.00835, 0.00789 /V\ :sup:`2`
+     - 0.00824, 0.00632 /V\ :sup:`2`
      - Residue chain
    * - off1, off2
      - Output offset of RA1 and RA2
-     - 16.7 µV, 39.5 µV
+     - 25.5 µV, 42.0 µV
      - Residue chain
    * - vos1, vos2
      - Comparator threshold at VCMI
@@ -620,7 +621,7 @@ parameters with those shifts.
    * - vos1_fresh
      - COMP1 threshold on a fresh input, at 0.61 V
      - 0.002 mV
-     - StrongARM bench, +11.15 mV
+     - StrongARM bench, +11.17 mV
    * - comp_noise
      - Comparator input noise
      - 0.5 mV rms
@@ -641,7 +642,7 @@ parameters with those shifts.
 Voltages are passed in volts (for example ``+off1_fast=1.67e-5``).
 
 The gains of both modes at every corner, from the straight-line fit of the
-same block runs of the ``.ci/run`` of commit 302b09a, are given in the
+same block runs of the ``.ci/run`` of commit a1b6ec9, are given in the
 following table.
 
 .. list-table::
@@ -653,20 +654,20 @@ following table.
      - ss, fast / slow
      - ff, fast / slow
    * - g1
-     - 1.8413 / 1.8435
-     - 1.8406 / 1.8484
-     - 1.8337 / 1.8352
+     - 1.8409 / 1.8430
+     - 1.8404 / 1.8483
+     - 1.8331 / 1.8345
    * - g2
-     - 1.8411 / 1.8436
-     - 1.8382 / 1.8482
-     - 1.8351 / 1.8363
+     - 1.8406 / 1.8432
+     - 1.8379 / 1.8481
+     - 1.8346 / 1.8364
 
 5. Power
 --------
 
 The analog supply power (VDDA) while converting is given in the following
 table, from the whole converter on the schematics in the dc benches of the
-``.ci/run`` of commit 302b09a. The customer specification sets its limits at
+``.ci/run`` of commit a1b6ec9. The customer specification sets its limits at
 tt_1p20V_27C only, where both are met. At ff_1p32V_85C fast mode draws
 4.03 mW, over the 4 mW that holds at typical.
 
@@ -765,7 +766,7 @@ the aim of about 2,500 cells (section 8, engine_cells).
 
 The curves below are from the model in fast mode at tt_1p20V_27C, with the
 block parameters of section 4.5 as the model_fast bench of the ``.ci/run``
-of commit 302b09a printed them, the mismatch shifts of model/mismatch.txt
+of commit a1b6ec9 printed them, the mismatch shifts of model/mismatch.txt
 and a noise of 439.5 uV rms at every sampling instant, made by ``make
 datasheet-plots`` with that bench's log (scripts/datasheet_plots.tcl,
 which also writes their data to build/datasheet). The PNGs are generated files, committed with that target.
@@ -783,29 +784,29 @@ gave the figures in the following table.
      - make datasheet-plots
      - Row limit
    * - g after 40,000 samples
-     - 1.8374
+     - 1.8370
      -
    * - g after 10,000 samples from its final value
-     - 0.014 %
+     - 0.011 %
      - at most 0.1 %
    * - Calibrated INL
-     - 0.697 LSB
+     - 0.653 LSB
      - at most 0.75 LSB
    * - Calibrated DNL
-     - 0.606 LSB
+     - 0.592 LSB
      - at most 0.75 LSB
    * - SNDR, 2.899 MHz
-     - 46.70 dB
+     - 46.71 dB
      - at least 44 dB
    * - SFDR, 2.899 MHz
-     - 63.81 dB
+     - 62.21 dB
      - at least 60 dB
    * - INL with q held at 16/30
-     - 2.09 LSB
+     - 2.10 LSB
      - printed only
 
-The bench printed its parameters to six digits, so SFDR differs from the
-bench's 63.86 dB in the second decimal.
+The bench printed its parameters to six digits, so SNDR and SFDR differ
+from the bench's 46.72 and 62.20 dB in the second decimal.
 
 The calibrated DNL and INL against code are shown below. INL is the error of
 each code's upper transition from the line through the first and last
@@ -834,7 +835,7 @@ the g_settling_fast row is judged.
 ---------------------------------
 
 The following table lists what the pending list holds open, with the best
-figure of each.
+figure of each, and first the one stretch row that is missed.
 
 .. list-table::
    :header-rows: 1
@@ -843,11 +844,10 @@ figure of each.
    * - Item
      - State
      - Best figures
-   * - inl_fast
+   * - sfdr_fast (stretch)
      - missed
-     - 0.759 LSB at ss_1p08V_m40C against 0.75 LSB (0.697 at tt, 0.567 at
-       ff), once the model takes the 3 sigma splits and thresholds (model).
-       sfdr_fast, a stretch row, gives 59.28 dB at ff against 60 dB
+     - 59.43 dB at ff_1p32V_85C against 60 dB (model). A stretch row, so
+       not an open item of signoff/pending
    * - layout_ra1
      - partly built
      - ota, ra_caps, ra_switches and ra_core, which joins them, are drawn
@@ -858,16 +858,15 @@ figure of each.
      - partly built
      - The model takes noise, cubic terms, SHA tracking distortion, a
        threshold for each comparator and the 3 sigma splits and thresholds,
-       but the mismatch table is copied from the bounds of an earlier
-       mismatch run rather than generated from one, and the comparator
-       noise is a hand estimate of 0.5 mV rms
+       from a mismatch table generated from a mismatch run, but the
+       comparator noise is a hand estimate of 0.5 mV rms
    * - fault_cr_branch
      - not built
      - The planted circuit fault that moves a model figure (Cr of 14 units
        for g = 1.8). By hand, the model with both reference gains scaled by
-       14/15 gives codes 3 to 7 LSB off. Its catch reruns the residue chain
-       at three corners after the spec stage, 25 to 30 minutes that the
-       120-minute CI limit cannot hold yet
+       14/15 gives codes 3 to 7 LSB off. Its catch reruns model_fast at
+       three corners after the spec stage, about 50 CPU minutes more on a
+       CI that is already over its budget
    * - startup_time
      - missed
      - Start-up to 10 mV of VCMI takes 571 ns (full) and 802 ns (quarter)
@@ -886,14 +885,17 @@ figure of each.
        ff_1p32V_85C at 0.19 V swing a side, against 10 % (schematic)
    * - residue_fit
      - missed
-     - The residue chain fit residual of RA1 in fast mode at ss_1p08V_m40C
-       is 0.18 % of range against 0.15 %, and 0.04 to 0.13 % elsewhere
+     - The residue chain fit residual is 0.178 % of range for RA2 in slow
+       mode at ff_1p32V_85C and 0.161 % for RA1 in fast mode at
+       ss_1p08V_m40C against 0.15 %, and 0.04 to 0.14 % elsewhere
        (schematic)
    * - ci_time
      - missed
-     - The ``.ci/run`` of commit 302b09a took 71 minutes and about 502 CPU
-       minutes on 8 cores against 200 CPU minutes. The six whole-converter
-       transients alone take about 200
+     - The ``.ci/run`` of commit a1b6ec9 took 43 minutes and about 311 CPU
+       minutes on 8 cores against 200 CPU minutes (302b09a: 71 and 502).
+       ngspice took 238 of them in the converter's command benches, the
+       six whole-converter transients about 86 and the 30 residue runs
+       about 70
    * - engine_cells
      - missed
      - The engine synthesises to 4,780 cells (5,347 routed) against about
@@ -901,7 +903,7 @@ figure of each.
    * - mismatch_budgets
      - missed
      - Over 10 fixed seeds at tt (schematic), 3 sigma of the reference-gain
-       split spans -0.33 to +0.22 % against 0.3 %, and of the comparator
+       split spans -0.332 to +0.214 % against 0.3 %, and of the comparator
        threshold at 0.61 V common mode -10.3 to +12.0 mV against 7.5 mV.
        The gain split (-0.20 to +0.29 % against 0.4 %) and the threshold at
        VCMI (-5.2 to +7.1 mV) are met

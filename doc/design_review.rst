@@ -127,7 +127,10 @@ of the first cut and of the revised plan in section 3.
      - dc_fast and dc_slow at tt_1p20V_27C: 1342 s and 1395 s of ngspice time
        for one whole-converter transient on a loaded machine (missed, budget
        600 s). The whole sign-off run took 54 minutes on 8 cores (missed, aim
-       30 minutes).
+       30 minutes). With one thread a deck and trtol 7 in the engine's decks,
+       signoff sim of dc_fast at tt took 647 CPU seconds for the transient
+       on a machine with few other runs, and 790 to 910 s in the .ci/run of
+       a1b6ec9 with the machine full (missed, budget 600 s).
 
 2. Cases from the second reading
 --------------------------------
@@ -250,9 +253,12 @@ version, as the README's results section describes.
      - Block decks used Gear at reltol 1e-4 and the converter trapezoidal
        integration at 3e-3, which rang on the 60 ps phase edges.
      - high
-     - One setting, Gear at reltol 1e-3, from the configuration for every
-       deck, chosen by a comparison of held residues against Gear at 5e-5
-       (doc/simulator_setting.rst).
+     - One setting, Gear at reltol 1e-3 and trtol 7, from the
+       configuration for every deck, chosen by a comparison of held
+       residues against Gear at 5e-5 (doc/simulator_setting.rst). The decks
+       that co-simulate the engine set xtrtol=7, because ngspice lowers
+       trtol to 1 in a deck with XSPICE devices, which had left them
+       tighter than the block and core decks (failures 3.20).
      - make setting-study on the redesigned schematic: the references
        (Gear at 5e-5 and 1e-4) agree within 0.016 mV at tt and 0.032 mV at
        ss. Gear at 1e-3 stays within 0.029 and 0.064 mV, and trapezoidal
@@ -262,7 +268,11 @@ version, as the README's results section describes.
        2.2 mV. A later run took Gear at 2e-3 (0.051 mV, 10 to 13 % less
        CPU) and 4e-3 (0.196 mV at tt), and with 4e-3 in the configuration
        the block decks stopped with "timestep too small", so Gear at 1e-3
-       stays.
+       stays. Those runs had the converter decks at trtol 1. The latest
+       study (three runs at a time at each corner, one thread each) put Gear at 1e-3
+       with trtol 7 within 0.152 mV at tt and 0.088 mV at ss of the
+       reference, for 44 to 49 % of the time of trtol 1, and a largest step
+       of 2 ns instead of 0.5 ns 4.93 mV away at tt.
    * - R13
      - The converter started converting before its op-amps had started, and
        at ss the SHA held its first samples with its common mode at the
@@ -344,7 +354,9 @@ version, as the README's results section describes.
        ngspice CPU seconds printed by CI.
      - In the .ci/run of 302b09a a whole-converter transient took 1850 to
        2160 s and a residue run 130 to 165 s of ngspice analysis on the
-       loaded machine (missed, budgets 600 s and 120 s).
+       loaded machine (missed, budgets 600 s and 120 s). In the .ci/run of
+       a1b6ec9, by the CPU time of each ngspice process, a whole-converter
+       transient took 790 to 910 s and a residue run about 140 s (missed).
    * - R20
      - SLOW_BIAS is low during reset even with SLOW high.
      - low
@@ -399,8 +411,13 @@ version, as the README's results section describes.
        engine's controls replayed (150 to 160 s a run instead of 500 to
        750 s), and the engine flow takes 19 instead of 41 CPU minutes. One
        .ci/run on a fresh clone of 302b09a took 71 minutes and about 502
-       CPU minutes (306509a: 106 and 714), still far over the 200-minute
-       total (pending, ci_time).
+       CPU minutes (306509a: 106 and 714). Every deck now runs one ngspice
+       thread and the engine's decks trtol 7 (failures 3.19 and 3.20), the
+       comparator deck runs once a corner for both modes, and each run's
+       CPU time is read from its process: the .ci/run of a1b6ec9 took 43
+       minutes and about 311 CPU minutes, 238 of them in the ngspice runs
+       of the converter's command benches, still
+       over the 200-minute total (pending, ci_time).
    * - R27
      - sha_loop's operating point converged only through the transient
        fallback.

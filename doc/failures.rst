@@ -521,9 +521,10 @@ fixed seeds at tt_1p20V_27C, schematic, each as 3 sigma about the mean.
    the residue chain's fit at ss moved within the setting's 0.2 mV budget
    (RA1's cubic term 0.0254), and ``signoff sim`` of model_fast at
    ss_1p08V_m40C, with the mismatch table that make mismatch-table wrote
-   from a make mismatch-blocks run, gave 0.737 LSB. The row is met by
-   0.013 LSB, a margin of the order of what the simulator setting moves,
-   so the smaller reference-gain split stays the advised fix.
+   from a make mismatch-blocks run, gave 0.737 LSB, and the .ci/run of
+   a1b6ec9 0.738 LSB. The row is met by 0.012 LSB, a margin of the order of
+   what the simulator setting moves, so the smaller reference-gain split
+   stays the advised fix.
 
 9.4 Slow-mode SHA figures taken at full bias
    The SHA gain and offset deck ran at full bias and a 25 ns clock in both

@@ -447,10 +447,13 @@ model/mismatch.txt holds the mean and 3 sigma of the gain split, the
 reference-gain split and the comparator threshold at VCMI and at 0.61 V.
 ``make mismatch-table`` writes it with scripts/mismatch_table.tcl from the
 spec/values.csv files that ``make mismatch-blocks`` leaves. The committed
-table was written by the same script from the bounds of the
-``make mismatch-blocks`` run recorded in commit 2994700 (10 fixed seeds at
-tt_1p20V_27C, schematic), as its source line says, and is to be
-regenerated from the next such run.
+table was written so from a ``make mismatch-blocks`` run (10 fixed seeds
+at tt_1p20V_27C, schematic, Gear at reltol 1e-3 and trtol 7) on the tree of
+commit 4b4118d before its supply ramp was drawn in pieces, as its source
+line says in part. The table before it had been written
+from the bounds of an earlier run of that target, recorded in commit
+2994700, and differed by 0.012 % or less in the splits and 0.03 mV in the
+thresholds.
 
 The model benches add 3 sigma to the corner's own figures from runs
 without mismatch, as follows:
@@ -463,16 +466,16 @@ without mismatch, as follows:
      - Shift
      - Sign
    * - Gain split (g1 - g2)/g
-     - -0.245 %
+     - -0.234 %
      - Negative, the worse sign for INL in the gain sweep (section 5)
    * - Reference-gain split of r/g
-     - -0.275 %
+     - -0.273 %
      - Negative, as above
    * - vos1 and vos2, at VCMI
      - +6.15 mV
      - Side of the mean, where the bound is furthest from zero
    * - vos1_fresh, at 0.61 V
-     - +11.15 mV
+     - +11.17 mV
      - As above
 
 Each split is shared evenly between RA1 and RA2, and r moves with g so
@@ -550,9 +553,10 @@ mismatch shift. A model-only run with the same shifts, estimated
 thresholds and no amplifier cubic term gave INL 0.614 and DNL 0.609 LSB.
 
 The model rows of both benches at every corner, from the ``.ci/run`` of
-commit 302b09a on a fresh clone (schematic block benches, model with every
-term and the mismatch table), are given in the following table. inl_fast
-misses its limit at ss_1p08V_m40C and stands in signoff/pending, and
+commit a1b6ec9 on a fresh clone (schematic block benches, model with every
+term and the mismatch table), are given in the following table. Every row
+is met; inl_fast is met at ss_1p08V_m40C by 0.012 LSB, where the run of
+302b09a, whose engine decks ran at trtol 1, had given 0.759 LSB, and
 sfdr_fast, a stretch row, misses 60 dB at ff_1p32V_85C.
 
 .. list-table::
@@ -566,44 +570,44 @@ sfdr_fast, a stretch row, misses 60 dB at ff_1p32V_85C.
      - ff_1p32V_85C
    * - inl_lsb, fast / slow
      - 0.75 LSB
-     - 0.697 / 0.454
-     - 0.759 / 0.517
-     - 0.567 / 0.517
+     - 0.653 / 0.473
+     - 0.738 / 0.546
+     - 0.580 / 0.554
    * - dnl_lsb, fast / slow
      - 0.75 LSB
-     - 0.606 / 0.458
-     - 0.582 / 0.629
-     - 0.654 / 0.486
+     - 0.592 / 0.546
+     - 0.568 / 0.611
+     - 0.640 / 0.487
    * - sndr_db, fast
      - 44 dB
-     - 46.70
-     - 47.15
-     - 45.23
+     - 46.72
+     - 47.20
+     - 45.34
    * - sfdr_db, fast
      - 60 dB (stretch)
-     - 63.86
-     - 60.74
-     - 59.28
+     - 62.20
+     - 60.60
+     - 59.43
    * - g_error_pct, fast
      - 0.1 % (stretch)
-     - 0.014
      - 0.011
-     - 0.020
+     - 0.011
+     - 0.017
    * - inl_uncal_lsb, fast / slow
      - printed only
-     - 2.09 / 1.95
-     - 2.19 / 1.77
-     - 2.48 / 2.40
+     - 2.10 / 1.98
+     - 2.22 / 1.78
+     - 2.55 / 2.39
    * - chain_cubic1, chain_cubic2, fast (1/V\ :sup:`2`)
      -
-     - 0.0084, 0.0079
-     - 0.0253, -0.0023
-     - 0.0015, 0.0075
+     - 0.0082, 0.0063
+     - 0.0254, -0.0014
+     - -0.0007, 0.0070
    * - Fit residual RA1, RA2, line / cubic, fast (% of range)
      -
-     - 0.055, 0.086 / 0.036, 0.039
-     - 0.179, 0.046 / 0.136, 0.044
-     - 0.131, 0.061 / 0.127, 0.059
+     - 0.055, 0.054 / 0.036, 0.033
+     - 0.161, 0.059 / 0.140, 0.049
+     - 0.137, 0.062 / 0.137, 0.064
    * - sha_hd3_db, fast / slow
      -
      - -91.7 / -107.0

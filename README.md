@@ -28,39 +28,45 @@ peak.
 ## 2. Results
 
 The converter's rows below come from one `.ci/run` on a fresh clone of
-commit 302b09a with an empty HOME, whose circuits, benches and model this
+commit a1b6ec9 with an empty HOME, whose circuits, benches and model this
 version keeps, on the 8-core machine. Every figure is from the schematics,
 and the linearity rows from the model with parameters from the schematics'
 block benches, with noise, cubic terms and the 3 sigma splits (section 6).
 The engine rows are in section 3, and the drawn residue amplifier's in
-section 7. `signoff run signoff/amendgain_adc.toml` ended SIGNOFF OPEN:
-every row is met except inl_fast at ss_1p08V_m40C, which stands in
-`signoff/pending` with what is not built yet.
+section 7. `signoff run signoff/amendgain_adc.toml` ended SIGNOFF PASS:
+every row is met at every corner, and `signoff/pending` keeps only parts
+of the specification not built yet and budgets of the plan not yet shown.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C |
 |---|---|---|---|---|
 | dc_fast error_lsb (8 DC inputs, fast) | at most 1.5 LSB | 1 | 1 | 1 |
 | dc_slow error_lsb (8 DC inputs, slow) | at most 1.5 LSB | 1 | 1 | 1 |
 | agree_fast, model against transistors | at most 1 LSB | 1 | 1 | 0 |
-| agree_slow, model against transistors | at most 1 LSB | 0 | 1 | 0 |
+| agree_slow, model against transistors | at most 1 LSB | 1 | 1 | 0 |
 | power_fast, analog (judged at tt) | at most 4 mW | 3.16 mW | 2.32 mW | 4.03 mW |
 | power_slow, analog (judged at tt) | at most 1.5 mW | 0.96 mW | 0.70 mW | 1.25 mW |
-| residue_peak, worst of 10 mismatch samples | at most 98 % | 97.39 | 97.02 | 97.75 |
-| inl_fast, calibrated (model) | at most 0.75 LSB | 0.697 | 0.759 (missed) | 0.567 |
-| dnl_fast, calibrated (model) | at most 0.75 LSB | 0.606 | 0.582 | 0.654 |
-| inl_slow, calibrated (model) | at most 0.75 LSB | 0.454 | 0.517 | 0.517 |
-| dnl_slow, calibrated (model) | at most 0.75 LSB | 0.458 | 0.629 | 0.486 |
-| sndr_fast, 2.899 MHz (model) | at least 44 dB | 46.70 | 47.15 | 45.23 |
-| sfdr_fast, stretch (model) | at least 60 dB | 63.86 | 60.74 | 59.28 (missed) |
-| g_settling_fast, stretch (model) | at most 0.1 % | 0.014 | 0.011 | 0.020 |
-| inl_uncal fast / slow, q at 16/30 (model) | printed only | 2.09 / 1.95 | 2.19 / 1.77 | 2.48 / 2.40 |
+| residue_peak, worst of 10 mismatch samples | at most 98 % | 97.39 | 97.03 | 97.75 |
+| inl_fast, calibrated (model) | at most 0.75 LSB | 0.653 | 0.738 | 0.580 |
+| dnl_fast, calibrated (model) | at most 0.75 LSB | 0.592 | 0.568 | 0.640 |
+| inl_slow, calibrated (model) | at most 0.75 LSB | 0.473 | 0.546 | 0.554 |
+| dnl_slow, calibrated (model) | at most 0.75 LSB | 0.546 | 0.611 | 0.487 |
+| sndr_fast, 2.899 MHz (model) | at least 44 dB | 46.72 | 47.20 | 45.34 |
+| sfdr_fast, stretch (model) | at least 60 dB | 62.20 | 60.60 | 59.43 (missed) |
+| g_settling_fast, stretch (model) | at most 0.1 % | 0.011 | 0.011 | 0.017 |
+| inl_uncal fast / slow, q at 16/30 (model) | printed only | 2.10 / 1.98 | 2.22 / 1.78 | 2.55 / 2.39 |
 | model noise fast / slow, worst sampling instant (uV rms) | printed only | 439.5 / 440.1 | 311.6 / 328.8 | 602.2 / 612.7 |
-| pm_ra_dm full / quarter | at least 60 deg | 92.9 / 86.9 | 94.2 / 91.8 | 94.4 / 87.4 |
+| pm_ra_dm full / quarter | at least 60 deg | 92.9 / 86.9 | 94.3 / 91.8 | 94.4 / 87.4 |
 | pm_ra_cm full / quarter | at least 60 deg | 180 / 180 | 180 / 180 | 180 / 180 |
 | pm_sha_dm full / quarter | at least 60 deg | 89.4 / 85.1 | 86.6 / 86.2 | 97.5 / 87.7 |
 | pm_sha_cm full / quarter | at least 60 deg | 180 / 180 | 180 / 180 | 180 / 180 |
 | startup full / quarter | at most 25 mV | 3.6 / 2.9 | 0.47 / 0.80 | 7.7 / 20.0 |
-| control_margin_fast, engine controls outside their phases (project row) | at least 0 ns | 0.614 | 0.984 | 0.430 |
+| control_margin_fast, engine controls outside their phases (project row) | at least 0 ns | 0.636 | 1.031 | 0.444 |
+
+inl_fast at ss_1p08V_m40C is met by 0.012 LSB. With the engine's decks at
+trtol 1, before every deck ran the one setting, it read 0.759 LSB there,
+so the margin is of the order of what the simulator setting moves, and the
+smaller reference-gain split stays the advised fix (`doc/failures.rst`,
+3.20 and 9.3).
 
 The common-mode rows open the CMFB loop between the op-amp's CMSENSE and
 CMIN ports. That loop's gain stays under unity at every frequency (peak
@@ -74,18 +80,19 @@ reached at ff (full / quarter bias), against the plan's 0.5 us
 in a calibration slot with d0 forced against the largest clipped dither in
 every sample.
 
-The block figures that feed the model, printed by the same dc runs, are
-given in the following table. g, r and the fit come from the residue chain
-on transistors (section 4).
+The block figures that feed the model, printed by the same dc and model
+runs, are given in the following table. g, r and the fit come from the
+residue chain on transistors (section 4). The SHA's gain error in slow
+mode now comes from its deck at quarter bias and a 100 ns clock.
 
 | Figure | tt fast / slow | ss fast / slow | ff fast / slow | Budget |
 |---|---|---|---|---|
-| g1 | 1.8413 / 1.8435 | 1.8406 / 1.8484 | 1.8337 / 1.8352 | 1.82 to 1.86 |
-| g2 | 1.8411 / 1.8436 | 1.8382 / 1.8482 | 1.8351 / 1.8363 | 1.82 to 1.86 |
-| Fit residual RA1, RA2 (% of range) | 0.06, 0.09 / 0.06, 0.13 | 0.18, 0.05 / 0.04, 0.06 | 0.13, 0.06 / 0.13, 0.09 | 0.15 |
-| Gain split (g1 - g2)/g, no mismatch (%) | 0.008 / -0.006 | 0.132 / 0.013 | -0.076 / -0.059 | 0.4 (3 sigma) |
-| Reference-gain split, no mismatch (%) | -0.031 / -0.017 | -0.068 / -0.044 | 0.009 / 0.014 | 0.3 (3 sigma) |
-| SHA gain error (%) | 0.20 | 0.11 | 0.29 | 0.3 |
+| g1 | 1.8409 / 1.8430 | 1.8404 / 1.8483 | 1.8331 / 1.8345 | 1.82 to 1.86 |
+| g2 | 1.8406 / 1.8432 | 1.8379 / 1.8481 | 1.8346 / 1.8364 | 1.82 to 1.86 |
+| Fit residual RA1, RA2 (% of range) | 0.05, 0.05 / 0.06, 0.08 | 0.16, 0.06 / 0.04, 0.06 | 0.14, 0.06 / 0.12, 0.18 | 0.15 |
+| Gain split (g1 - g2)/g, no mismatch (%) | 0.013 / -0.010 | 0.138 / 0.012 | -0.084 / -0.105 | 0.4 (3 sigma) |
+| Reference-gain split, no mismatch (%) | -0.032 / -0.024 | -0.067 / -0.050 | 0.011 / 0.021 | 0.3 (3 sigma) |
+| SHA gain error (%) | 0.20 / 0.25 | 0.12 / 0.15 | 0.29 / 0.34 | 0.3 |
 
 The fast-mode codes are 17, 49, 81, 112, 143, 175, 207 and 238 at tt,
 17, 48, 80, 112, 143, 175, 207 and 239 at ss, and 17, 49, 81, 112, 143,
@@ -93,21 +100,26 @@ The fast-mode codes are 17, 49, 81, 112, 143, 175, 207 and 238 at tt,
 175, 207 and 239, and slow mode gives the same codes. The first code read
 16 at tt and ss in the run of 306509a, before the engine summed its
 decisions as they arrive. The engine controls at the drivers' latches move
-0.43 ns or more outside the phases that they gate, and with every engine
+0.44 ns or more outside the phases that they gate, and with every engine
 output 1 ns late (`make bridge-delay`, tt, run of 306509a) the eight codes
 were the same. The residue bench runs the analog core alone, with the
 engine's five controls replayed for the calibration slot with d0 forced
 against the largest dither and the two threshold samples, and gives the
 whole converter's peaks within 0.11 % (`doc/failures.rst`, 3.12).
 
-That `.ci/run` took 71 minutes and about 502 CPU minutes (user and system
-time), still far over the 200 CPU-minute budget (`signoff/pending`,
-ci_time). ngspice reported 1,850 to 2,160 s of analysis for each
-whole-converter transient, 1,500 to 1,650 s for each residue chain, 130
-to 165 s for each residue run and 335 to 400 s for each SHA sine deck, in
-elapsed time on the loaded machine. The run of 306509a had taken 106
-minutes and 714 CPU minutes, with 500 to 750 s for each residue run of the
-whole converter.
+That `.ci/run` took 43 minutes and about 311 CPU minutes (user and system
+time of every command it ran), still over the 200 CPU-minute budget
+(`signoff/pending`, ci_time), against 71 minutes and about 502 CPU minutes
+for the run of 302b09a. ngspice took 238 of those minutes in the
+converter configuration's command benches, by the CPU time of each run
+(and 9 in the drawn amplifier's ra_loop; the deck benches ra_loop,
+sha_loop and startup of the converter, which signoff runs itself, are
+not timed): 790 to 910 s for each whole-converter transient, 450 to 500 s
+for each residue chain, about 140 s for each of the 30 residue runs on the
+analog core and 210 s for each comparator deck, with the machine full.
+Every deck now runs one ngspice thread, which ngspice does not take from
+OMP_NUM_THREADS (`doc/failures.rst`, 3.19), and the decks that co-simulate
+the engine keep trtol at 7 as the others do (3.20).
 
 Three planted faults, each a patch whose first lines say that it is a
 deliberate test bug, stand as `[[fault]]` entries that must make a passing
@@ -244,7 +256,7 @@ flow works in `build/engine_flow`. The following targets run outside CI.
 The model benches model_fast and model_slow take the model's parameters
 from the block benches at their corner, converge the engine on the model and
 measure it (`doc/model.rst`). Section 2 gives their rows at every corner,
-from the `.ci/run` of commit 302b09a.
+from the `.ci/run` of commit a1b6ec9.
 
 The model adds, at every sampling instant, the noise of the worst instant
 from `bench/noise.sp`, which integrates ngspice's `.noise` of the residue
@@ -255,14 +267,15 @@ from a sine deck (`bench/sha_sine.sp`), a threshold for each comparator at
 its own input common mode and an estimated comparator noise of 0.5 mV rms.
 In the model benches the gain split, the reference-gain split and the
 thresholds are moved to their 3 sigma worst (`model/mismatch.txt`,
-`doc/model.rst` sections 7 to 9). The table in `model/mismatch.txt` is
-copied from the bounds of an earlier `make mismatch-blocks` run and not
-yet generated from one (`signoff/pending`, model_full).
+`doc/model.rst` sections 7 to 9). `make mismatch-table` wrote that table
+from a `make mismatch-blocks` run (10 fixed seeds at tt, schematic) on
+the tree of commit 4b4118d before its supply ramp was drawn in pieces. The comparator noise is still a hand estimate
+(`signoff/pending`, model_full).
 
 With the 3 sigma splits the calibrated INL in fast mode rises from 0.36 to
-0.46 LSB without mismatch (the `.ci/run` of 306509a) to 0.57 to 0.76 LSB,
-and at ss_1p08V_m40C it misses the 0.75 LSB limit by 0.009 LSB (`signoff/pending`,
-amendgain_adc:spec:inl_fast). SFDR, a stretch row, falls to 59.3 dB at
+0.46 LSB without mismatch (the `.ci/run` of 306509a) to 0.58 to 0.74 LSB
+(the `.ci/run` of a1b6ec9), and at ss_1p08V_m40C it stands 0.012 LSB under
+the 0.75 LSB limit (section 2). SFDR, a stretch row, falls to 59.4 dB at
 ff_1p32V_85C against 60 dB. The uncalibrated INL, with q held at
 Cf/Cs = 16/30, is 1.8 to 2.5 LSB. `make gain-sweep` runs the model with g
 forced from 1.72 to 1.86 and with the budgets' gain and reference-gain
