@@ -152,13 +152,13 @@ proc converter::block_parameters {root folder header netlist mode vdd vddd} {
 
 proc converter::block_deck {root header netlist name mode} {
     set body [spice::bench_body [file join $root bench $name.sp]]
-    if {$name eq "noise" && $mode eq "slow"} {
-        set body [converter::replace_once $body ".param quarter=0" ".param quarter=1" \
-                bench/noise.sp]
-    }
-    if {$name in {sha sha_sine} && $mode eq "slow"} {
+    # Slow mode runs the op-amps at quarter bias, and the clocked decks at
+    # the 100 ns clock
+    if {$mode eq "slow" && $name in {noise sha sha_sine}} {
         set body [converter::replace_once $body ".param quarter=0" ".param quarter=1" \
                 bench/$name.sp]
+    }
+    if {$mode eq "slow" && $name in {sha sha_sine}} {
         set body [converter::replace_once $body ".param per=25n" ".param per=100n" \
                 bench/$name.sp]
     }

@@ -74,17 +74,33 @@ proc spice::start {folder name deck} {
 proc spice::done {run} {
     set pipe [lindex $run 0]
     foreach process [pid $pipe] {
-        set stat /proc/$process/stat
-        if {[file readable $stat]} {
-            set channel [open $stat]
-            set fields [read $channel]
-            close $channel
-            if {[lindex [regsub {^.*\) } $fields ""] 0] ne "Z"} {
-                return 0
-            }
+        set line [spice::stat_line $process]
+        if {$line ne "" && [lindex [spice::stat_tail $line] 0] ne "Z"} {
+            return 0
         }
     }
     return 1
+}
+
+# The stat line of a process, empty where it cannot be read
+proc spice::stat_line {process} {
+    if {[catch {open /proc/$process/stat} channel]} {
+        return ""
+    }
+    set line [read $channel]
+    close $channel
+    return $line
+}
+
+# The fields of a stat line after the command name, from its state on. The
+# name in parentheses may hold spaces and parentheses, so the fields start
+# after its last ")".
+proc spice::stat_tail {line} {
+    set close [string last ") " $line]
+    if {$close < 0} {
+        error "garbled stat line"
+    }
+    return [string range $line [expr {$close + 2}] end]
 }
 
 # The CPU time of a run, user and system, is read from its ngspice once it
@@ -122,14 +138,12 @@ proc spice::cpu_seconds {processes} {
     set ticks 0
     set read 0
     foreach process $processes {
-        set stat /proc/$process/stat
-        if {[catch {open $stat} channel]} {
+        set line [spice::stat_line $process]
+        if {$line eq ""} {
             continue
         }
-        set fields [read $channel]
-        close $channel
-        if {[catch {spice::stat_ticks $fields} used]} {
-            error "$stat: $used"
+        if {[catch {spice::stat_ticks $line} used]} {
+            error "/proc/$process/stat: $used"
         }
         incr ticks $used
         incr read
@@ -140,15 +154,9 @@ proc spice::cpu_seconds {processes} {
     return [expr {$ticks / double([spice::clock_ticks])}]
 }
 
-# utime plus stime of one stat line. The command name in parentheses may
-# hold spaces and parentheses, so the fields are counted after its last ")".
+# utime plus stime of one stat line
 proc spice::stat_ticks {line} {
-    set close [string last ") " $line]
-    if {$close < 0} {
-        error "garbled stat line"
-    }
-    set tail [string range $line [expr {$close + 2}] end]
-    lassign [lrange $tail 11 12] user system
+    lassign [lrange [spice::stat_tail $line] 11 12] user system
     if {![string is integer -strict $user] || ![string is integer -strict $system]} {
         error "garbled stat line"
     }
