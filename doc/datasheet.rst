@@ -889,6 +889,11 @@ figure of each, and first the one stretch row that is missed.
        mode at ff_1p32V_85C and 0.161 % for RA1 in fast mode at
        ss_1p08V_m40C against 0.15 %, and 0.04 to 0.14 % elsewhere
        (schematic)
+   * - sha_gain_slow
+     - missed
+     - The SHA gain error at quarter bias is 0.34 % at ff_1p32V_85C against
+       the plan's 0.3 % (0.25 % at tt, 0.15 % at ss), schematic, .ci/run of
+       a1b6ec9
    * - ci_time
      - missed
      - The ``.ci/run`` of commit a1b6ec9 took 43 minutes and about 311 CPU

@@ -334,7 +334,11 @@ version, as the README's results section describes.
        sample's sign. The bench now separates the static gain from the
        memory.
      - SHA deck by signoff sim: gain error 0.20 % at tt and 0.11 % at ss,
-       and in the sign-off run's dc_fast 0.29 % at ff, within 0.3 %.
+       and in the sign-off run's dc_fast 0.29 % at ff, within 0.3 %. Since
+       the deck runs slow mode at quarter bias (failures 9.4), the .ci/run
+       of a1b6ec9 gives 0.20 / 0.25 % at tt, 0.12 / 0.15 % at ss and
+       0.29 / 0.34 % at ff (fast / slow): slow mode at ff misses 0.3 %
+       (pending, sha_gain_slow).
    * - R18
      - The measurement tests could not catch a wrong worst, a garbled
        waveform or bit level, or a shifted DVALID schedule, and the engine

@@ -540,3 +540,7 @@ fixed seeds at tt_1p20V_27C, schematic, each as 3 sigma about the mean.
    without it the deck converges at ff with quarter bias (gain error
    0.344 %), and at the five other corner and mode pairs it gives the same
    gain error within 0.003 % as with it. The nodeset is gone.
+
+   At quarter bias the SHA's gain error is 0.25 % at tt, 0.15 % at ss and
+   0.34 % at ff (.ci/run of a1b6ec9), so slow mode at ff misses the plan's
+   0.3 % (open, pending sha_gain_slow).

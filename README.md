@@ -92,7 +92,7 @@ mode now comes from its deck at quarter bias and a 100 ns clock.
 | Fit residual RA1, RA2 (% of range) | 0.05, 0.05 / 0.06, 0.08 | 0.16, 0.06 / 0.04, 0.06 | 0.14, 0.06 / 0.12, 0.18 | 0.15 |
 | Gain split (g1 - g2)/g, no mismatch (%) | 0.013 / -0.010 | 0.138 / 0.012 | -0.084 / -0.105 | 0.4 (3 sigma) |
 | Reference-gain split, no mismatch (%) | -0.032 / -0.024 | -0.067 / -0.050 | 0.011 / 0.021 | 0.3 (3 sigma) |
-| SHA gain error (%) | 0.20 / 0.25 | 0.12 / 0.15 | 0.29 / 0.34 | 0.3 |
+| SHA gain error (%) | 0.20 / 0.25 | 0.12 / 0.15 | 0.29 / 0.34 (slow missed) | 0.3 |
 
 The fast-mode codes are 17, 49, 81, 112, 143, 175, 207 and 238 at tt,
 17, 48, 80, 112, 143, 175, 207 and 239 at ss, and 17, 49, 81, 112, 143,
