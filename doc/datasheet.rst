@@ -293,9 +293,10 @@ source, as the following table defines.
      - The real-number model with the engine RTL, with block parameters from
        the schematics' block benches at the same corner and mode
    * - extracted
-     - The drawn capacitor array extracted by Magic, with the other cells of
-       the residue amplifier from their schematics. For the engine, the
-       routed design after extraction in the OpenROAD flow
+     - The residue amplifier's three drawn leaves (ota, ra_caps and
+       ra_switches), each extracted by Magic from its layout and joined in
+       the bench's own deck, without ra_core's channel wiring. For the
+       engine, the routed design after extraction in the OpenROAD flow
 
 The model adds noise at every sampling instant, the worst instant's figure
 from ngspice's ``.noise`` of the residue amplifier and the SHA in each
@@ -577,7 +578,9 @@ The drawn residue amplifier has a sign-off configuration of its own. With
 its three leaves extracted, ra_loop gives 88.5, 88.7 and 88.3 deg at full
 bias and 84.6, 88.8 and 84.4 deg at quarter bias at tt, ss and ff, and the
 common-mode loop gain stays under unity, counted as 180 deg (extracted,
-``signoff sim signoff/resamp.toml ra_loop``, README section 7).
+``signoff sim signoff/resamp.toml ra_loop``, README section 7). The loop
+margins hold after extraction, but the converter with the three drawn
+leaves extracted fails dc_fast and dc_slow.
 
 4.5 Model parameters at the typical corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -853,7 +856,9 @@ figure of each, and first the one stretch row that is missed.
      - ota, ra_caps, ra_switches and ra_core, which joins them, are drawn
        (0 DRC errors and an LVS match each, 8 935, 13 251, 3 723 and
        35 764 um²). The converter configuration still simulates the
-       schematics
+       schematics. The loop margins hold after extraction, but the
+       converter with the three drawn leaves extracted fails dc_fast and
+       dc_slow, so the drawn cells do not yet meet the specification
    * - model_full
      - partly built
      - The model takes noise, cubic terms, SHA tracking distortion, a

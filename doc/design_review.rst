@@ -439,3 +439,10 @@ version, as the README's results section describes.
      - engine_flow by signoff sim: 5,714 cells after synthesis and 6,204
        routed, and a flow of 41 CPU minutes on one thread (missed, pending
        as engine_cells).
+   * - R53
+     - With the three drawn leaves extracted, the whole converter fails
+       dc_fast and dc_slow.
+     - high
+     - Not made yet (pending, layout_ra1).
+     - A whole-converter deck with the leaves extracted, outside the
+       sign-off benches: fails at tt and ff in both modes.

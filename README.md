@@ -34,8 +34,11 @@ and the linearity rows from the model with parameters from the schematics'
 block benches, with noise, cubic terms and the 3 sigma splits (section 6).
 The engine rows are in section 3, and the drawn residue amplifier's in
 section 7. `signoff run signoff/amendgain_adc.toml` ended SIGNOFF PASS:
-every row is met at every corner, and `signoff/pending` keeps only parts
-of the specification not built yet and budgets of the plan not yet shown.
+on the schematics every row is met at every corner, and `signoff/pending`
+keeps only parts of the specification not built yet and budgets of the plan
+not yet shown. With the three drawn leaves of the residue amplifier
+extracted, the converter fails dc_fast and dc_slow (`signoff/pending`,
+layout_ra1).
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C |
 |---|---|---|---|---|
@@ -346,8 +349,9 @@ and 160 fF on OUTN. The op-amp adds 1.34 pF of wiring in all, and the
 switch cell 0.67 pF. With the three leaves extracted, `signoff sim
 signoff/resamp.toml ra_loop` at each corner gives the loop figures in the
 following table, beside `make ra-loop-schematic` in the `.ci/run` of
-306509a. The margins hold, and the amplifying-phase crossing at full bias
-falls by 37 to 50 %.
+306509a. The loop margins hold after extraction, and the amplifying-phase
+crossing at full bias falls by 37 to 50 %, but the converter with the three
+drawn leaves extracted fails dc_fast and dc_slow.
 
 | Corner | Margin, full bias | Margin, quarter bias | Crossing, full bias | Crossing, quarter bias |
 |---|---|---|---|---|
